@@ -1,0 +1,45 @@
+# Vismil build, simulation and test
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+PYTHON ?= python3
+CONFIG := signoff/vismil.toml
+BENCHES := mismatch loop load_step dropout line quiescent function startup bias_startup noise logic
+CORNER ?= tt
+
+.PHONY: all sim test logic signoff pending cv clean
+
+all: build/rtl/vismil_ctrl.vvp
+
+build/rtl/vismil_ctrl.vvp: rtl/vismil_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# every bench at one corner, figures only
+sim: all
+	@for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 2>&1 | { grep -v '^Not a sign-off' || true; } || exit 1; \
+	done
+
+logic: all
+	$(PYTHON) tests/logic/run.py
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# the pending list is printed whatever the verdict
+test: all logic
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+# C-V curve of the compensation capacitor, for the datasheet
+cv:
+	signoff sim $(CONFIG) cc_cv --corner $(CORNER)
+	$(PYTHON) doc/plot_cc_cv.py build/signoff/vismil.sim.cc_cv/spec/cc_cv/$(CORNER)/run.log doc/cc_cv.png
+
+clean:
+	rm -rf build

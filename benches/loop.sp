@@ -1,0 +1,106 @@
+Vismil loop bench: phase margin by double injection at FB
+.include circuits/vismil.spice
+
+.param iload=1m
+.param esr=0
+.param test=0
+
+* the five blocks as in vismil, FB split for the injection
+xbias vin 0 ibias bias_ok ldo_bias
+xcore vin 0 vref fbc gate ibias off ldo_core
+xpass vin gate vout ldo_pass
+xdivider vout tap 0 ldo_divider
+xswitches vin 0 tap fbs vout gate tie off ldo_switches
+cw_gate gate 0 30f
+cw_fb fbc 0 10f
+cw_tap tap 0 10f
+cw_ibias ibias 0 10f
+cw_vout vout 0 50f
+
+* injection: series voltage source, then a current into the switch side
+vinj fbc fbs dc 0 ac 1
+iinj 0 fbs dc 0 ac 0
+
+* supplies and reference
+vsup vsup 0 {vdd}
+rsup vsup vin 50m
+vref_src vref_s 0 0.6
+rref vref_s vref 1k
+
+* test=1 ties VOUT to FB
+vtie tie_d 0 {test*vdd}
+rtie tie_d tie 5k
+voff off_d 0 0
+roff off_d off 5k
+
+* load
+cout vout nesr 1u
+resr nesr 0 {esr+1u}
+iload vout 0 {iload}
+
+.control
+set num_threads=1
+save v(fbc) v(fbs) vinj#branch
+
+* voltage injection
+ac dec 20 0.1 1g
+let tv = -v(fbs) / v(fbc)
+
+* current injection
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 0.1 1g
+let ib = -vinj#branch
+let ia = 1 - ib
+let ti = ia / ib
+let tv = ac1.tv
+let t = (tv * ti - 1) / (tv + ti + 2)
+
+* every crossing of unity gain, worst margin kept
+let mag = mag(t)
+let phase = cph(t) * 180 / pi
+let phase = phase - 360 * floor((phase[0] + 180) / 360)
+let freq = frequency
+let npts = length(mag)
+let ncross = 0
+let pm = 1000
+let fc = 0
+let pm_above = 1000
+let k = 1
+while k < npts
+  let m0 = mag[k-1]
+  let m1 = mag[k]
+  if m1 >= 1
+    let pm_above = min(pm_above, 180 + phase[k])
+  end
+  if (m0 - 1) * (m1 - 1) <= 0
+    if m0 ne m1
+      let a = (m0 - 1) / (m0 - m1)
+      let ph = phase[k-1] + a * (phase[k] - phase[k-1])
+      let fx = real(freq[k-1]) * (real(freq[k]) / real(freq[k-1])) ^ a
+      let margin = 180 + ph
+      let ncross = ncross + 1
+      if margin < pm
+        let pm = margin
+        let fc = fx
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* no crossing: report the least margin where the loop gain is above one
+if ncross = 0
+  let pm = pm_above
+  let fc = 0
+end
+
+let pm_deg = pm
+let fc_khz = fc / 1000
+let dc_gain_db = db(mag[0])
+echo "pm_deg = $&pm_deg"
+echo "fc_khz = $&fc_khz"
+echo "crossings = $&ncross"
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+.end

@@ -1,0 +1,7 @@
+* ldo_pass: PMOS pass device
+
+.subckt ldo_pass VIN GATE VOUT
+
+xp VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=1000 ad=145 as=145.29 pd=1290 ps=1292.58
+
+.ends ldo_pass

@@ -1,0 +1,22 @@
+* vismil: the regulator's five blocks with estimated wire loads
+
+.subckt vismil VIN VSS VREF VOUT TIE OFF BIAS_OK TRST_N
+
+xbias VIN VSS IBIAS BIAS_OK ldo_bias
+xcore VIN VSS VREF FB GATE IBIAS OFF ldo_core
+xpass VIN GATE VOUT ldo_pass
+xdivider VOUT TAP VSS ldo_divider
+xswitches VIN VSS TAP FB VOUT GATE TIE OFF ldo_switches
+
+* open trst_n pin reads low, so the controller stays in normal mode
+* about 1 uA at 1.8 V
+xtrst_pd TRST_N VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire loads
+cw_gate GATE VSS 30f
+cw_fb FB VSS 10f
+cw_tap TAP VSS 10f
+cw_ibias IBIAS VSS 10f
+cw_vout VOUT VSS 50f
+
+.ends vismil
