@@ -7,19 +7,27 @@ CONFIG := signoff/vismil.toml
 BENCHES := mismatch loop load_step dropout line quiescent function startup bias_startup noise logic
 CORNER ?= tt
 
-.PHONY: all sim test logic signoff pending cv clean
+.PHONY: all sim test measure logic signoff pending cv clean
 
-all: build/rtl/vismil_ctrl.vvp
+all: build/rtl/vismil_ctrl.vvp build/rtl/startup_pair.vvp
 
 build/rtl/vismil_ctrl.vvp: rtl/vismil_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# two controllers in one image, since ivlng runs one image per ngspice run
+build/rtl/startup_pair.vvp: rtl/vismil_ctrl.sv benches/startup_pair.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s startup_pair -o $@ $^
 
 # every bench at one corner, figures only
 sim: all
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 2>&1 | { grep -v '^Not a sign-off' || true; } || exit 1; \
 	done
+
+measure:
+	$(PYTHON) tests/measure/test_loop_margin.py
 
 logic: all
 	$(PYTHON) tests/logic/run.py
@@ -32,7 +40,7 @@ pending:
 	@cat signoff/pending
 
 # the pending list is printed whatever the verdict
-test: all logic
+test: all logic measure
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -23,17 +23,18 @@ iload vout 0 {iload}
 
 .control
 set num_threads=1
-dc vsup 1.0 1.8 2m
+* swept downward from 1.8 V so that every point starts from a regulating solution
+dc vsup 1.8 1.0 -2m
 
 * reference level at VIN 1.8 V
 meas dc vout_ref find v(vout) at=1.8
 let vout_low = 0.98 * vout_ref
-meas dc vin_drop find v(vin) when v(vout)=$&vout_low cross=last
+meas dc vin_drop find v(vin) when v(vout)=$&vout_low cross=1
 let dropout_mv = 1000 * (vin_drop - vout_low)
 
 * ground current where the output has dropped
 let ignd = -i(vsup) - $&iload_value
-meas dc ignd_drop find ignd when v(vout)=$&vout_low cross=last
+meas dc ignd_drop find ignd when v(vout)=$&vout_low cross=1
 let ignd_dropout_ua = 1e6 * ignd_drop
 echo "vout_ref_v = $&vout_ref"
 echo "dropout_mv = $&dropout_mv"

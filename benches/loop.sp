@@ -35,11 +35,20 @@ roff off_d off 5k
 
 * load
 cout vout nesr 1u
-resr nesr 0 {esr+1u}
+* a zero-ohm resistor is not allowed, so ESR 0 becomes 1 uohm
+resr nesr 0 {max(esr, 1u)}
 iload vout 0 {iload}
 
 .control
 set num_threads=1
+
+* operating point first, so both injections start from it
+op
+let vout_v = v(vout)
+let gate_v = v(gate)
+echo "vout_v = $&vout_v"
+echo "gate_v = $&gate_v"
+
 save v(fbc) v(fbs) vinj#branch
 
 * voltage injection

@@ -9,8 +9,9 @@ xdivider VOUT TAP VSS ldo_divider
 xswitches VIN VSS TAP FB VOUT GATE TIE OFF ldo_switches
 
 * open trst_n pin reads low, so the controller stays in normal mode
-* about 1 uA at 1.8 V
-xtrst_pd TRST_N VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two l=10 in series: a single w=0.42 l=20 falls in a model bin that stops the run on ss
+xtrst_pd1 TRST_N VIN trst_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrst_pd2 trst_mid VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
 cw_gate GATE VSS 30f

@@ -1,0 +1,15 @@
+Broken loop for the margin measurement: the current injection is missing
+* inverting gain of 1000, poles at 100 Hz and 300 kHz, 1k into 100k
+e1 p1 0 fbc 0 -1000
+r1 p1 q1 1k
+c1 q1 0 1.5915494e-6
+e2 p2 0 q1 0 1
+r2 p2 q2 1k
+c2 q2 0 5.3051648e-10
+e3 amp 0 q2 0 1
+rout amp fbs 1k
+rin fbc 0 100k
+vinj fbc fbs dc 0 ac 1
+* the bench also reads these nodes
+vvout vout 0 1.2
+vgate gate 0 0.5
