@@ -44,10 +44,17 @@ test: all logic measure
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# C-V curve of the compensation capacitor, for the datasheet
+# C-V curve of the compensation capacitor at three corners, for the datasheet
+CV_CORNERS := tt ss_cold ff_cold
+CV_LOG = build/signoff/vismil.sim.cc_cv/spec/cc_cv/$(1)/run.log
+
 cv:
-	signoff sim $(CONFIG) cc_cv --corner $(CORNER)
-	$(PYTHON) doc/plot_cc_cv.py build/signoff/vismil.sim.cc_cv/spec/cc_cv/$(CORNER)/run.log doc/cc_cv.png
+	mkdir -p build/cv
+	@for corner in $(CV_CORNERS); do \
+		signoff sim $(CONFIG) cc_cv --corner $$corner || exit 1; \
+		cp $(call CV_LOG,$$corner) build/cv/$$corner.log || exit 1; \
+	done
+	$(PYTHON) doc/plot_cc_cv.py doc/cc_cv.png $(foreach corner,$(CV_CORNERS),$(corner)=build/cv/$(corner).log)
 
 clean:
 	rm -rf build

@@ -38,6 +38,7 @@ meas dc ignd_drop find ignd when v(vout)=$&vout_low cross=1
 let ignd_dropout_ua = 1e6 * ignd_drop
 echo "vout_ref_v = $&vout_ref"
 echo "dropout_mv = $&dropout_mv"
-echo "ignd_dropout_ua = $&ignd_dropout_ua"
+* print, since echo drops the spaces of any line that holds "gnd"
+print ignd_dropout_ua
 .endc
 .end

@@ -48,6 +48,8 @@ let vout_v = v(vout)
 let gate_v = v(gate)
 echo "vout_v = $&vout_v"
 echo "gate_v = $&gate_v"
+let cc_bias_v = v(gate) - v(xcore.ccw)
+echo "cc_bias_v = $&cc_bias_v"
 
 save v(fbc) v(fbs) vinj#branch
 
@@ -104,7 +106,10 @@ if ncross = 0
   let fc = 0
 end
 
-let pm_deg = pm
+* a loop gain that never reaches one, or no data at all, gives no figure
+if pm < 1000
+  let pm_deg = pm
+end
 let fc_khz = fc / 1000
 let dc_gain_db = db(mag[0])
 echo "pm_deg = $&pm_deg"

@@ -31,7 +31,8 @@ meas tran isup_test avg i(vsup) from=350u to=400u
 let ignd_ua = 1e6 * (-isup_normal - iload_value)
 let iq_test_ua = -1e6 * isup_test
 meas tran vout_normal find v(vout) at=300u
-echo "ignd_ua = $&ignd_ua"
+* print, since echo drops the spaces of any line that holds "gnd"
+print ignd_ua
 echo "iq_test_ua = $&iq_test_ua"
 echo "vout_v = $&vout_normal"
 .endc

@@ -92,3 +92,62 @@ settles, and at 1.229 V on the 1 ms ramp at ss_cold (startup bench, every
 corner). An earlier cut of the circuits peaked at 1.234 V. The startup row
 judges the settled value only, and the bench prints the peak as
 ``vout_peak_v``.
+
+Boost clamp starved on ss_cold
+------------------------------
+
+The first sense clamp was an NMOS cascode under a two-VGS reference. At VIN
+of 1.6 V on ss_cold the reference fell into triode, so the clamp acted in
+normal operation and starved both the boost and the Rc2 shunt drive. With the
+shunt off, 20 mA at 0.3 ohm ESR crossed at 6 MHz to 8.5 MHz with 24 degrees,
+and with no margin at all in offset test (loop bench, ss_cold). The cascode
+was removed, and the boost group is now clamped by one PMOS in its common
+source, biased from IBIAS (``xplim``).
+
+Shunt drive stack too tall
+--------------------------
+
+The stack that copies the Rc2 shunt's gate voltage needed 1.54 V on ss_cold
+with two standard NMOS, so its PMOS feed went into triode. The shunt and its
+copy are now lvt NMOS.
+
+Shunt on at light load
+----------------------
+
+The Rc2 shunt still conducted at 100 uA, which lowered G where the crossover
+is already low and gave 39 degrees at 100 uA on ff_cold. The shunt drive was
+cut from a quarter to a sixteenth of the sensed current, the shunt made half
+as wide as its copy, and Rc2 raised from 15 to 22 units.
+
+Three crossings at full load with ESR
+-------------------------------------
+
+With ten units in Rc1, 20 mA at 0.3 ohm ESR in offset test held the loop gain
+near 0 dB from 1 MHz to 12 MHz, with a peak and three crossings (loop bench,
+ff_cold). Rc1 was cut to eight units, which lowers G at the frequencies where
+the ESR floor sets the crossing.
+
+Light-load margin fell with an exact bias
+-----------------------------------------
+
+Once the bias block delivered exactly 2 uA, gm1 fell and the margin at
+100 uA dropped to 46.6 degrees. The stage-1 tail was raised to three times
+IBIAS (6 uA), and the pair was lengthened to l=2 um with a low-VGS mirror,
+which also lifts the stage-1 gain from about 30.
+
+Figures lost from lines that contain "gnd"
+------------------------------------------
+
+ngspice's ``echo`` drops the spaces around ``=`` on a line that contains the
+letters "gnd", so a figure such as ``ignd_dropout_ua`` came out as
+``ignd_dropout_ua=...``. The dropout bench prints that figure with ``print``
+instead.
+
+Margin measurement printed a figure from a broken deck
+------------------------------------------------------
+
+The loop bench's margin search starts from a sentinel of 1000 degrees. When
+the injection failed, or the loop gain never reached one, that sentinel went
+out as ``pm_deg = 1000``. Its known-answer test with the current injection
+removed (tests/measure) showed this. The bench now prints no ``pm_deg`` unless
+a margin was found, so such a run fails.
