@@ -7,7 +7,7 @@ CONFIG := signoff/vismil.toml
 BENCHES := mismatch loop load_step dropout line quiescent function startup bias_startup noise logic
 CORNER ?= tt
 
-.PHONY: all sim test measure logic signoff pending cv clean
+.PHONY: all sim test measure logic signoff pending cv step plots clean
 
 all: build/rtl/vismil_ctrl.vvp build/rtl/startup_pair.vvp
 
@@ -55,6 +55,13 @@ cv:
 		cp $(call CV_LOG,$$corner) build/cv/$$corner.log || exit 1; \
 	done
 	$(PYTHON) doc/plot_cc_cv.py doc/cc_cv.png $(foreach corner,$(CV_CORNERS),$(corner)=build/cv/$(corner).log)
+
+# load step at tt for the datasheet
+step:
+	signoff sim $(CONFIG) load_step --corner tt --at esr=0
+	$(PYTHON) doc/plot_load_step.py doc/load_step.png build/signoff/vismil.sim.load_step/spec/load_step/tt_esr_0.0/load_step.txt
+
+plots: cv step
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ iload vout 0 pwl(0 {ilight} 5u {ilight} 6u {iheavy})
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(xdut.gate)
 tran 10n 40u 0 20n
 
 meas tran vout_before find v(vout) at=4.9u
@@ -40,5 +40,8 @@ let settled_mv = 1000 * (vout_before - vout_end)
 echo "vout_before_v = $&vout_before"
 echo "undershoot_mv = $&undershoot_mv"
 echo "settled_mv = $&settled_mv"
+
+* waveform for the datasheet plot
+wrdata load_step.txt v(vout) v(xdut.gate)
 .endc
 .end
