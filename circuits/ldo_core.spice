@@ -98,7 +98,7 @@ xnsh rcm sh ccw VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * Cc, accumulation mode: gate plate on GATE, n-well plate on ccw
 xcc ccw GATE ccw ccw sky130_fd_pr__pfet_01v8 w=240 l=10 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 
-* Cc well to substrate
-xdw VSS ccw sky130_fd_pr__model__parasitic__diode_ps2dn area=3000 perim=224
+* Cc well to substrate, the kit's n-well diode (not the deep n-well one)
+xdw VSS ccw sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=224
 
 .ends ldo_core

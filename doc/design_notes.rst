@@ -76,13 +76,26 @@ Cc's well plate below ground on leaving a test mode
 
 When GATE falls at the end of offset or quiescent test, Cc pulls its well
 plate down faster than Rc can follow, until the well junction clamps it. The
-function bench reads the lowest ``ccw`` as -0.48 V at tt and -0.70 V at
-ff_cold, and at tt the plate stays below -0.3 V for about 1 us after
-offset-test exit. This is the residual case of the plan's finding 7. The
+function bench reads the lowest ``ccw`` as -0.60 V at tt and -0.75 V at
+ff_cold, both on leaving quiescent test (-0.49 V and -0.62 V on leaving
+offset test). At tt the plate stays below -0.3 V for about 1.2 us after
+offset-test exit and for about 30 ns after quiescent-test exit. This is the residual case of the plan's finding 7. The
 stage-2 source switch keeps the plate high during quiescent test, and the
 layout's N+ ring to VIN around Cc's well must collect what the junction
 injects. No row bounds it, so the figure is printed and listed in the
 design review.
+
+Cc's well diode was the deep n-well model
+-----------------------------------------
+
+The first core netlist modelled the junction under Cc's well with the kit's
+deep n-well to substrate diode (``diode_ps2dn``). Cc sits in a plain n-well,
+whose junction to the substrate is the kit's n-well diode (``diode_pd2nw``,
+converted from the kit's nwdiode). The deep n-well model has about 15 times
+the area saturation current and 160 times the sidewall current, so it
+clamped the well plate early and made the dip look shallower: the lowest
+``ccw`` on leaving a test mode moved from -0.48 V to -0.60 V at tt and from
+-0.70 V to -0.75 V at ff_cold once the n-well model went in (function bench).
 
 Start-up overshoot near the window
 ----------------------------------
