@@ -21,6 +21,6 @@ xtie_p VOUT TIEB FB VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * VIN to GATE, closed in quiescent test
 * sized to lift the pass gate in well under 1 us against the stage-2 load
 xoff_n VIN OFF GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoff_p VIN OFFB GATE VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xoff_p VIN OFFB GATE VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 .ends ldo_switches

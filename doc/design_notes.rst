@@ -164,3 +164,13 @@ the injection failed, or the loop gain never reached one, that sentinel went
 out as ``pm_deg = 1000``. Its known-answer test with the current injection
 removed (tests/measure) showed this. The bench now prints no ``pm_deg`` unless
 a margin was found, so such a run fails.
+
+Force-off PMOS with half its junction perimeter
+-----------------------------------------------
+
+The force-off PMOS in ldo_switches (w=8 um in two fingers) carried the
+perimeters of 2 um fingers, pd=4.58 and ps=9.16, so its sidewall capacitance
+on GATE and VIN was about half of what the device has. A check of every
+MOSFET's ad, as, pd and ps against its width and fingers (drains inside,
+sources outside, 0.29 um of diffusion) found it; it now has pd=8.58 and
+ps=17.16, and every other device matched.
