@@ -5,7 +5,8 @@ Vismil loop bench: phase margin by double injection at FB
 .param esr=0
 .param test=0
 
-* the five blocks as in vismil, FB split for the injection
+* the five blocks and wire loads as in vismil, FB split for the injection
+* (vismil's trst_n pull-down is left out, since no controller is here)
 xbias vin 0 ibias bias_ok ldo_bias
 xcore vin 0 vref fbc gate ibias off ldo_core
 xpass vin gate vout ldo_pass

@@ -14,6 +14,7 @@ xtrst_pd1 TRST_N VIN trst_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as
 xtrst_pd2 trst_mid VIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
+* The loop bench repeats this level with FB split for its injection; a change here goes there too.
 cw_gate GATE VSS 30f
 cw_fb FB VSS 10f
 cw_tap TAP VSS 10f
