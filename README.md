@@ -74,7 +74,7 @@ always powers up in normal mode.
 ## Results
 
 Every figure below comes from one whole sign-off run,
-`signoff run signoff/vismil.toml` at commit 5013d98 (run A, 2026-12-24), and
+`signoff run signoff/vismil.toml` at commit 7389653 (run B, 2026-12-24), and
 is tagged with the netlist that made it. All are on the schematic, with
 junction areas and estimated wire loads, because no block is drawn yet. The
 model rows have no model yet. The typical corner is tt (VIN 1.8 V, 27 C), and
@@ -88,9 +88,9 @@ the worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, with
 | VOUT at 1 mA, 30 samples a corner | 1.17 V to 1.23 V | 1.1927 V to 1.2057 V | 1.1921 V (ss_cold) to 1.2059 V (ff_hot) | schematic |
 | Model yield of the accuracy window | 99.7% min | not built | | model |
 | Model against transistors, DC | 2 mV max | not built | | model |
-| Phase margin, normal mode, 100 uA to 20 mA, ESR 0 and 0.3 ohm | 45 deg min | 68.6 deg | 64.3 deg (ff_cold, 100 uA, ESR 0) | schematic |
+| Phase margin, normal mode, 100 uA to 20 mA, ESR 0 and 0.3 ohm | 45 deg min | 68.5 deg | 64.3 deg (ff_cold, 100 uA, ESR 0) | schematic |
 | Phase margin, offset test | 45 deg min | 78.6 deg | 76.9 deg (ff_hot, 100 uA, ESR 0) | schematic |
-| Undershoot, 100 uA to 20 mA in 1 us | 60 mV max | 39.7 mV | 43.7 mV (ss_hot, ESR 0) | schematic |
+| Undershoot, 100 uA to 20 mA in 1 us | 60 mV max | 39.8 mV | 43.7 mV (ss_hot, ESR 0) | schematic |
 | Dropout at 20 mA | 300 mV max | 139 mV | 181 mV (ss_cold) | schematic |
 | Line regulation, 1.6 V to 1.98 V at 10 mA | 5 mV max | 0.20 mV | 0.30 mV (ff_hot) | schematic |
 | Ground current at 100 uA | 50 uA max (tt only) | 28.0 uA | | schematic |
@@ -102,23 +102,23 @@ the worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, with
 | Controller bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
 | Controller setup and hold slack, routing violations | 0 ns min, 0 | not built | | |
 
-At the plan's two hardest loop points run A gives these phase margins:
+At the plan's two hardest loop points run B gives these phase margins:
 
 | Corner | Load | ESR | Normal mode | Offset test |
 |---|---|---|---|---|
 | ff_cold | 20 mA | 0 | 83.5 deg | 84.9 deg |
 | ff_cold | 20 mA | 0.3 ohm | 104.9 deg | 131.5 deg |
-| ss_cold | 100 uA | 0 | 69.1 deg | 79.0 deg |
+| ss_cold | 100 uA | 0 | 69.0 deg | 79.0 deg |
 | ss_cold | 100 uA | 0.3 ohm | 70.4 deg | 81.7 deg |
 
 The C-V curve of Cc (`make cv`, below) sets its size. Of the five corners,
 Cc's bias at 100 uA is lowest on ss_cold (0.14 V, `cc_bias_v` of the loop
-bench in run A), where the curve still gives about 16 pF.
+bench in run B), where the curve still gives about 16 pF.
 
 ![C-V curve of Cc](doc/cc_cv.png)
 
 The load step at tt with ESR 0 (load_step bench, `make step`) undershoots by
-39.7 mV and recovers without ringing, while GATE swings by about 0.5 V.
+39.8 mV and recovers without ringing, while GATE swings by about 0.5 V.
 
 ![Load step at tt](doc/load_step.png)
 
@@ -138,7 +138,8 @@ signoff/pending. `make plots` redraws the two datasheet plots.
 
 The project needs `signoff`, the sign-off command installed on the build
 machine, besides ngspice with its d_cosim Icarus interface, Icarus Verilog and
-the sky130A PDK under `$PDK_ROOT`. signoff runs every bench at the five
+the sky130A PDK under `$PDK_ROOT`; `make plots` also needs Python's numpy and
+matplotlib (Debian's python3-numpy and python3-matplotlib). signoff runs every bench at the five
 corners and judges each figure against the specification. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, so the design is not signed off yet.
