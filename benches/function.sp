@@ -73,7 +73,7 @@ xoff2 off_b 0 0 vin vin off sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vout) v(vref) v(tie) v(off) v(xdut.xcore.ccw)
+save v(vout) v(vref) v(tie) v(off) v(xdut.ccw)
 tran 1u 1.5m
 
 * normal mode after reset and the rejected frame
@@ -87,11 +87,11 @@ meas tran tie_test_v avg v(tie) from=950u to=1000u
 let test_offset_mv = 1000 * abs(offset_test)
 
 * normal mode again, then a short quiescent test
-meas tran ccw_min_offset_v min v(xdut.xcore.ccw) from=1024u to=1100u
+meas tran ccw_min_offset_v min v(xdut.ccw) from=1024u to=1100u
 meas tran vout_after_offset avg v(vout) from=1080u to=1100u
 meas tran off_test_v avg v(off) from=1150u to=1170u
-meas tran ccw_min_quiescent_v min v(xdut.xcore.ccw) from=1174u to=1500u
-meas tran ccw_min_v min v(xdut.xcore.ccw) from=1024u to=1500u
+meas tran ccw_min_quiescent_v min v(xdut.ccw) from=1174u to=1500u
+meas tran ccw_min_v min v(xdut.ccw) from=1024u to=1500u
 meas tran vout_after avg v(vout) from=1480u to=1500u
 
 * no quiescent test outside its frame

@@ -8,7 +8,8 @@ Vismil loop bench: phase margin by double injection at FB
 * the five blocks and wire loads as in vismil, FB split for the injection
 * (vismil's trst_n pull-down is left out, since no controller is here)
 xbias vin 0 ibias bias_ok ldo_bias
-xcore vin 0 vref fbc gate ibias off ldo_core
+xcore vin 0 vref fbc gate ibias off ccw ldo_core
+xdw 0 ccw sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=224
 xpass vin gate vout ldo_pass
 xdivider vout tap 0 ldo_divider
 xswitches vin 0 tap fbs vout gate tie off ldo_switches
@@ -49,7 +50,7 @@ let vout_v = v(vout)
 let gate_v = v(gate)
 echo "vout_v = $&vout_v"
 echo "gate_v = $&gate_v"
-let cc_bias_v = v(gate) - v(xcore.ccw)
+let cc_bias_v = v(gate) - v(ccw)
 echo "cc_bias_v = $&cc_bias_v"
 
 save v(fbc) v(fbs) vinj#branch

@@ -1,6 +1,6 @@
 * ldo_core: two-stage error amplifier with dynamic Miller compensation
 
-.subckt ldo_core VIN VSS VREF FB GATE IBIAS OFF
+.subckt ldo_core VIN VSS VREF FB GATE IBIAS OFF CCW
 
 * bias diode, ldo_bias sinks 2 uA
 xpb IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -8,16 +8,18 @@ xpb IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=
 * stage 1 tail, 6 uA
 xpt tail IBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
-* input pair, ABBA/BAAB in layout, bulk on tail
-* l=2 for gain, since the pair sees only a few hundred mV of VSD
-xpa1 d1 VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpa2 d1 VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpa3 d1 VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpa4 d1 VREF tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpb1 X FB tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpb2 X FB tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpb3 X FB tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpb4 X FB tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* input pair, ABBA/BAAB in layout
+* l=2 for gain, since the pair sees only a few hundred mV of VSD.
+* Bulk on VIN: body effect lifts the tail, which keeps X-side drains in saturation
+* at full boost on fs and 85 C, where the lvt threshold is lowest.
+xpa1 d1 VREF tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpa2 d1 VREF tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpa3 d1 VREF tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpa4 d1 VREF tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpb1 X FB tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpb2 X FB tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpb3 X FB tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpb4 X FB tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * mirror load, 100 um2 a side
 * wide and short for a low VGS, which leaves the pair its headroom on ss_cold
@@ -90,15 +92,13 @@ xrc2r r2q r2r VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrc2s r2r r2s VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrc2t r2s r2t VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xrc2u r2t r2u VSS sky130_fd_pr__res_high_po w=0.35 l=60
-xrc2v r2u ccw VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xrc2v r2u CCW VSS sky130_fd_pr__res_high_po w=0.35 l=60
 
 * Rc2 shunt, in triode
-xnsh rcm sh ccw VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnsh rcm sh CCW VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Cc, accumulation mode: gate plate on GATE, n-well plate on ccw
-xcc ccw GATE ccw ccw sky130_fd_pr__pfet_01v8 w=240 l=10 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-
-* Cc well to substrate, the kit's n-well diode (not the deep n-well one)
-xdw VSS ccw sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=224
+* Cc, accumulation mode: gate plate on GATE, n-well plate on CCW
+* The well's junction to the substrate has no device in the layout, so it sits in vismil on the CCW port.
+xcc CCW GATE CCW CCW sky130_fd_pr__pfet_01v8 w=240 l=10 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 
 .ends ldo_core

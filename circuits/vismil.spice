@@ -3,7 +3,11 @@
 .subckt vismil VIN VSS VREF VOUT TIE OFF BIAS_OK TRST_N
 
 xbias VIN VSS IBIAS BIAS_OK ldo_bias
-xcore VIN VSS VREF FB GATE IBIAS OFF ldo_core
+xcore VIN VSS VREF FB GATE IBIAS OFF CCW ldo_core
+
+* Cc's well to substrate, the kit's n-well diode (not the deep n-well one)
+* Magic extracts no device for this junction, so it stays here beside the drawn core.
+xdw VSS CCW sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=224
 xpass VIN GATE VOUT ldo_pass
 xdivider VOUT TAP VSS ldo_divider
 xswitches VIN VSS TAP FB VOUT GATE TIE OFF ldo_switches
