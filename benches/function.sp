@@ -1,4 +1,4 @@
-Vismil function bench: power-up, reset, keyed offset test and exit with the controller at 1 mA
+Vismil function bench: power-up, reset, keyed offset and quiescent tests with the controller at 1 mA
 .include circuits/vismil.spice
 
 .param iload=1m
@@ -25,10 +25,10 @@ vtrst trst_s 0 pwl(0 0 80u 0 80.005u {vdd})
 vsel tsel_s 0 pwl(0 0 90u 0 90.005u {vdd} 114u {vdd} 114.005u 0
 + 200u 0 200.005u {vdd} 224u {vdd} 224.005u 0
 + 1000u 0 1000.005u {vdd} 1024u {vdd} 1024.005u 0
-+ 1100u 0 1100.005u {vdd} 1124u {vdd} 1124.005u 0
-+ 1150u 0 1150.005u {vdd} 1174u {vdd} 1174.005u 0)
++ 1200u 0 1200.005u {vdd} 1224u {vdd} 1224.005u 0
++ 1250u 0 1250.005u {vdd} 1274u {vdd} 1274.005u 0)
 * 0x5AC35B at 90 us (one key bit wrong), 0x5AC35A at 200 us (offset test), 0x00C35A at 1000 us
-* (normal), 0xA5C35A at 1100 us (quiescent test) and 0x00C35A at 1150 us (normal)
+* (normal), 0xA5C35A at 1200 us (quiescent test) and 0x00C35A at 1250 us (normal)
 vdi tdi_s 0 pwl(0 0
 + 90u 0 90.005u {vdd} 92u {vdd} 92.005u 0 93u 0 93.005u {vdd} 95u {vdd} 95.005u 0
 + 96u 0 96.005u {vdd} 97u {vdd} 97.005u 0 98u 0 98.005u {vdd} 100u {vdd} 100.005u 0
@@ -41,13 +41,13 @@ vdi tdi_s 0 pwl(0 0
 + 1001u 0 1001.005u {vdd} 1002u {vdd} 1002.005u 0 1003u 0 1003.005u {vdd} 1005u {vdd} 1005.005u 0
 + 1006u 0 1006.005u {vdd} 1007u {vdd} 1007.005u 0 1008u 0 1008.005u {vdd} 1010u {vdd} 1010.005u 0
 + 1014u 0 1014.005u {vdd} 1016u {vdd} 1016.005u 0
-+ 1101u 0 1101.005u {vdd} 1102u {vdd} 1102.005u 0 1103u 0 1103.005u {vdd} 1105u {vdd} 1105.005u 0
-+ 1106u 0 1106.005u {vdd} 1107u {vdd} 1107.005u 0 1108u 0 1108.005u {vdd} 1110u {vdd} 1110.005u 0
-+ 1114u 0 1114.005u {vdd} 1117u {vdd} 1117.005u 0 1118u 0 1118.005u {vdd} 1119u {vdd} 1119.005u 0
-+ 1121u 0 1121.005u {vdd} 1122u {vdd} 1122.005u 0 1123u 0 1123.005u {vdd} 1124u {vdd} 1124.005u 0
-+ 1151u 0 1151.005u {vdd} 1152u {vdd} 1152.005u 0 1153u 0 1153.005u {vdd} 1155u {vdd} 1155.005u 0
-+ 1156u 0 1156.005u {vdd} 1157u {vdd} 1157.005u 0 1158u 0 1158.005u {vdd} 1160u {vdd} 1160.005u 0
-+ 1164u 0 1164.005u {vdd} 1166u {vdd} 1166.005u 0)
++ 1201u 0 1201.005u {vdd} 1202u {vdd} 1202.005u 0 1203u 0 1203.005u {vdd} 1205u {vdd} 1205.005u 0
++ 1206u 0 1206.005u {vdd} 1207u {vdd} 1207.005u 0 1208u 0 1208.005u {vdd} 1210u {vdd} 1210.005u 0
++ 1214u 0 1214.005u {vdd} 1217u {vdd} 1217.005u 0 1218u 0 1218.005u {vdd} 1219u {vdd} 1219.005u 0
++ 1221u 0 1221.005u {vdd} 1222u {vdd} 1222.005u 0 1223u 0 1223.005u {vdd} 1224u {vdd} 1224.005u 0
++ 1251u 0 1251.005u {vdd} 1252u {vdd} 1252.005u 0 1253u 0 1253.005u {vdd} 1255u {vdd} 1255.005u 0
++ 1256u 0 1256.005u {vdd} 1257u {vdd} 1257.005u 0 1258u 0 1258.005u {vdd} 1260u {vdd} 1260.005u 0
++ 1264u 0 1264.005u {vdd} 1266u {vdd} 1266.005u 0)
 rclk tclk_s tclk 1k
 rtrst trst_s trst_n 1k
 rsel tsel_s tsel 1k
@@ -73,33 +73,53 @@ xoff2 off_b 0 0 vin vin off sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vout) v(vref) v(tie) v(off) v(xdut.ccw)
+save v(vout) v(vref) v(tie) v(off) v(xdut.ccw) vsup#branch
 tran 1u 1.5m
 
+* Frames take effect at 114.5 us (rejected), 224.5 us (offset test), 1024.5 us (normal),
+* 1224.5 us (quiescent test) and 1274.5 us (normal). After each exit the well of Cc takes
+* about 100 us to recover, so VOUT is read 150 us or more after it.
+
 * normal mode after reset and the rejected frame
-meas tran vout_normal avg v(vout) from=180u to=200u
-meas tran tie_normal_v avg v(tie) from=180u to=200u
+meas tran vout_reset avg v(vout) from=180u to=200u
 
 * offset test, settled
 let offset = v(vout) - v(vref)
 meas tran offset_test avg offset from=950u to=1000u
-meas tran tie_test_v avg v(tie) from=950u to=1000u
 let test_offset_mv = 1000 * abs(offset_test)
 
-* normal mode again, then a short quiescent test
-meas tran ccw_min_offset_v min v(xdut.ccw) from=1024u to=1100u
-meas tran vout_after_offset avg v(vout) from=1080u to=1100u
-meas tran off_test_v avg v(off) from=1150u to=1170u
-meas tran ccw_min_quiescent_v min v(xdut.ccw) from=1174u to=1500u
+* normal mode after the offset test
+meas tran vout_offset_exit avg v(vout) from=1180u to=1200u
+
+* quiescent test, pass device off
+meas tran isup_quiescent avg vsup#branch from=1240u to=1270u
+let quiescent_test_ua = -1e6 * isup_quiescent
+
+* normal mode after the quiescent test
+meas tran vout_quiescent_exit avg v(vout) from=1480u to=1500u
+
+* TIE low outside offset test, OFF low outside quiescent test
+let tie_level = abs(v(tie))
+let off_level = abs(v(off))
+meas tran tie_before_offset max tie_level from=20u to=224u
+meas tran tie_after_offset max tie_level from=1026u to=1500u
+meas tran off_before_quiescent max off_level from=20u to=1224u
+meas tran off_after_quiescent max off_level from=1276u to=1500u
+
+* lowest well voltage of Cc after each exit
+meas tran ccw_min_offset_v min v(xdut.ccw) from=1024u to=1224u
+meas tran ccw_min_quiescent_v min v(xdut.ccw) from=1274u to=1500u
 meas tran ccw_min_v min v(xdut.ccw) from=1024u to=1500u
-meas tran vout_after avg v(vout) from=1480u to=1500u
 
-* no quiescent test outside its frame
-meas tran off_max_v max v(off) from=20u to=1124u
-
-echo "vout_v = $&vout_normal"
+echo "vout_v = $&vout_reset"
+echo "vout_v = $&vout_offset_exit"
+echo "vout_v = $&vout_quiescent_exit"
 echo "test_offset_mv = $&test_offset_mv"
+echo "quiescent_test_ua = $&quiescent_test_ua"
+echo "control_low_v = $&tie_before_offset"
+echo "control_low_v = $&tie_after_offset"
+echo "control_low_v = $&off_before_quiescent"
+echo "control_low_v = $&off_after_quiescent"
 echo "ccw_min_v = $&ccw_min_v"
-echo "vout_after_v = $&vout_after"
 .endc
 .end
