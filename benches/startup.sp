@@ -84,16 +84,28 @@ meas tran slow_peak_v max v(slow_vout)
 meas tran fast_rise_time when v(fast_vout)=1.17 rise=1
 let fast_rise_us = 1e6 * fast_rise_time
 
-* TIE and OFF over the whole run
+* TIE and OFF over the whole run, ramps included
 meas tran fast_tie_max_v max v(fast_tie)
 meas tran fast_off_max_v max v(fast_off)
 meas tran slow_tie_max_v max v(slow_tie)
 meas tran slow_off_max_v max v(slow_off)
 
+* TIE and OFF once VIN is up, through the frame and after it
+* At 100 uA VOUT falls less than 20 mV in the 150 us after an accepted frame, so these
+* levels, not VOUT, show a frame that got through at light load.
+let fast_tie_level = abs(v(fast_tie))
+let fast_off_level = abs(v(fast_off))
+let slow_tie_level = abs(v(slow_tie))
+let slow_off_level = abs(v(slow_off))
+meas tran fast_tie_low max fast_tie_level from=50u to=1300u
+meas tran fast_off_low max fast_off_level from=50u to=1300u
+meas tran slow_tie_low max slow_tie_level from=1050u to=1300u
+meas tran slow_off_low max slow_off_level from=1050u to=1300u
+
 echo "vout_v = $&fast_vout_v"
 echo "vout_v = $&slow_vout_v"
-echo "vout_after_v = $&fast_after_v"
-echo "vout_after_v = $&slow_after_v"
+echo "vout_v = $&fast_after_v"
+echo "vout_v = $&slow_after_v"
 echo "vout_peak_v = $&fast_peak_v"
 echo "vout_peak_v = $&slow_peak_v"
 echo "fast_rise_us = $&fast_rise_us"
@@ -101,5 +113,9 @@ echo "tie_max_v = $&fast_tie_max_v"
 echo "tie_max_v = $&slow_tie_max_v"
 echo "off_max_v = $&fast_off_max_v"
 echo "off_max_v = $&slow_off_max_v"
+echo "control_low_v = $&fast_tie_low"
+echo "control_low_v = $&fast_off_low"
+echo "control_low_v = $&slow_tie_low"
+echo "control_low_v = $&slow_off_low"
 .endc
 .end
