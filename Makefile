@@ -7,7 +7,7 @@ CONFIG := signoff/vismil.toml
 BENCHES := mismatch loop load_step dropout line quiescent function startup bias_startup noise logic
 CORNER ?= tt
 
-.PHONY: all sim test measure logic signoff pending cv step plots clean
+.PHONY: all sim test measure logic signoff pending cv step plots loop-sweep clean
 
 all: build/rtl/vismil_ctrl.vvp build/rtl/startup_pair.vvp
 
@@ -62,6 +62,10 @@ step:
 	$(PYTHON) doc/plot_load_step.py doc/load_step.png build/signoff/vismil.sim.load_step/spec/load_step/tt_esr_0.0/load_step.txt
 
 plots: cv step
+
+# phase margin from no external load to 20 mA, both modes, written to doc/loop_sweep.md
+loop-sweep:
+	$(PYTHON) benches/loop_sweep.py doc/loop_sweep.md
 
 clean:
 	rm -rf build
