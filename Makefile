@@ -44,17 +44,30 @@ test: all logic measure
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# C-V curve of the compensation capacitor at three corners, for the datasheet
+# C-V curve of the compensation capacitor at three corners, for the datasheet, with Cc's bias
+# from the loop bench at 100 uA and 20 mA marked
 CV_CORNERS := tt ss_cold ff_cold
+CV_LOADS := 100u 20m
 CV_LOG = build/signoff/vismil.sim.cc_cv/spec/cc_cv/$(1)/run.log
 
+# The loop runs are read for cc_bias_v alone, so their margin verdict is left to the sign-off,
+# and the plot script fails if a log lacks the figure.
 cv:
 	mkdir -p build/cv
-	@for corner in $(CV_CORNERS); do \
+	@curves=""; \
+	for corner in $(CV_CORNERS); do \
 		signoff sim $(CONFIG) cc_cv --corner $$corner || exit 1; \
 		cp $(call CV_LOG,$$corner) build/cv/$$corner.log || exit 1; \
-	done
-	$(PYTHON) doc/plot_cc_cv.py doc/cc_cv.png $(foreach corner,$(CV_CORNERS),$(corner)=build/cv/$(corner).log)
+		curve="$$corner=build/cv/$$corner.log"; \
+		for load in $(CV_LOADS); do \
+			signoff sim $(CONFIG) loop --corner $$corner --at iload=$$load --at esr=0 --at test=0 \
+				--out build/cv/loop > /dev/null; \
+			cp build/cv/loop/spec/loop/*/run.log build/cv/$${corner}_$$load.log || exit 1; \
+			curve="$$curve,$$load:build/cv/$${corner}_$$load.log"; \
+		done; \
+		curves="$$curves $$curve"; \
+	done; \
+	$(PYTHON) doc/plot_cc_cv.py doc/cc_cv.png $$curves
 
 # load step at tt for the datasheet
 step:
