@@ -144,13 +144,16 @@ def cell(value):
     return f"none, loop gain {value[1]:.0f} dB at DC"
 
 
-def commit():
-    described = subprocess.run(
-        ["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True
-    )
-    if described.returncode != 0:
-        fail("git describe failed")
-    return described.stdout.strip()
+def commit(output):
+    """HEAD, marked as modified when a tracked file other than the output differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        fail("git could not name the commit")
+    mine = output.resolve()
+    changed = [line[3:] for line in status.stdout.splitlines() if (ROOT / line[3:]).resolve() != mine]
+    return head.stdout.strip() + ("-modified" if changed else "")
 
 
 def table(results, run_commit):
@@ -192,7 +195,7 @@ def main(argv):
     if len(argv) != 2:
         raise SystemExit(__doc__)
     output = pathlib.Path(argv[1])
-    run_commit = commit()
+    run_commit = commit(output)
     write_config()
     results = {}
     for corner in CORNERS:

@@ -76,12 +76,21 @@ def parse(argument):
     return corner, read_curve(curve), marks
 
 
-def run_name():
+def run_name(output):
+    return f"make cv at commit {commit(output)}, {datetime.date.today().isoformat()}"
+
+
+def commit(output):
+    """HEAD, marked as modified when a tracked file other than the output differs from it."""
     root = pathlib.Path(__file__).resolve().parents[1]
-    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True)
-    if described.returncode != 0:
-        fail("git describe failed")
-    return f"make cv at commit {described.stdout.strip()}, {datetime.date.today().isoformat()}"
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                            capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        fail("git could not name the commit")
+    mine = pathlib.Path(output).resolve()
+    changed = [line[3:] for line in status.stdout.splitlines() if (root / line[3:]).resolve() != mine]
+    return head.stdout.strip() + ("-modified" if changed else "")
 
 
 def main(argv):
@@ -109,7 +118,7 @@ def main(argv):
     axes.set_title("Cc, pfet_01v8 accumulation mode, 240 um x 10 um", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    figure.text(0.99, 0.01, run_name(), ha="right", va="bottom", fontsize=7, color="grey")
+    figure.text(0.99, 0.01, run_name(output), ha="right", va="bottom", fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output)
 
