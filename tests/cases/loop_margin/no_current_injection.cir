@@ -13,7 +13,4 @@ vinj fbc fbs dc 0 ac 1
 * the bench also reads these nodes
 vvout vout 0 1.2
 vgate gate 0 0.5
-.subckt core_nodes
 vccw ccw 0 0.3
-.ends
-xcore core_nodes

@@ -14,7 +14,4 @@ iinj 0 fbs dc 0 ac 0
 * the bench also reads these nodes
 vvout vout 0 1.2
 vgate gate 0 0.5
-.subckt core_nodes
 vccw ccw 0 0.3
-.ends
-xcore core_nodes
