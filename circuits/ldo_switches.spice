@@ -23,4 +23,10 @@ xtie_p VOUT TIEB FB VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xoff_n VIN OFF GATE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_p VIN OFFB GATE VIN sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
+* test-mode bleed, about 50 uA at VOUT 0.6 V
+* With no load at 85 C the pass device leaks more than the divider draws, and in offset
+* test VOUT would float above VREF by up to 0.3 V. The bleed gives the loop a current to regulate.
+xbleed_r VOUT bleed VSS sky130_fd_pr__res_high_po w=1 l=36
+xbleed_n bleed TIE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends ldo_switches
