@@ -174,3 +174,39 @@ on GATE and VIN was about half of what the device has. A check of every
 MOSFET's ad, as, pd and ps against its width and fingers (drains inside,
 sources outside, 0.29 um of diffusion) found it; it now has pd=8.58 and
 ps=17.16, and every other device matched.
+
+Stage 1 out of saturation at fs and 85 C
+----------------------------------------
+
+At fs, 85 C and 1.6 V with passives high, the kit gives pfet_01v8_lvt its
+lowest threshold, so the tail sat only about 0.19 V above VREF. At 20 mA the
+boost raises X, the stage-2 VGS, to 0.71 V, and the X-side input devices were
+left with about 80 mV of VDS. The stage-1 gain collapsed, VOUT at 20 mA settled
+28 mV low and the 100 uA to 20 mA step undershot by 67.2 mV (load_step bench,
+ESR 0). The pair's bulk now goes to VIN instead of the tail. Body effect
+lifts the tail by about 0.14 V, which leaves 225 mV between the tail and X
+at full load there, and the same step undershoots by 44.4 mV with VOUT 4.4 mV
+low. The price is tail headroom at the cold low-supply corners, where the
+tail PMOS keeps 0.24 V of VSD on sf at -40 C and 1.6 V against a VDSAT of
+0.09 V (scratch operating-point deck).
+
+Offset test read the pass leakage at 85 C
+-----------------------------------------
+
+With no external load, VOUT in offset test read 295 mV above VREF on ff_hot
+and 127 mV on fs at 85 C and 1.98 V (mismatch bench, iload 0). With GATE at
+VIN the pass device still leaks more at 1.4 V of VDS than the divider draws,
+and the loop has no way to pull VOUT down. A bleed of about 50 uA
+(res_high_po through an NMOS switched by TIE) now loads VOUT in offset test
+only. The same cases read 0.35 mV and 0.21 mV, and the test-mode margin at
+no load is 68.8 degrees on ff_hot (loop bench, test=1, iload 0).
+
+Cc's well junction moved to the level above
+-------------------------------------------
+
+Magic's sky130 extraction makes no device of an n-well's junction to the
+substrate, so a diode for it inside ldo_core would have nothing to match in
+LVS once the core is drawn. The core now brings the well plate out as the
+port CCW, and vismil places the kit's n-well diode on it. Every bench that
+uses vismil, or repeats it (the loop bench), therefore simulates the drawn
+core with its well junction.
