@@ -7,7 +7,7 @@ CONFIG := signoff/vismil.toml
 BENCHES := mismatch loop load_step dropout line quiescent function startup bias_startup noise logic
 CORNER ?= tt
 
-.PHONY: all sim test measure logic signoff pending cv step plots clean
+.PHONY: all sim test measure logic signoff pending cv step plots crossings clean
 
 all: build/rtl/vismil_ctrl.vvp build/rtl/startup_pair.vvp
 
@@ -62,6 +62,45 @@ step:
 	$(PYTHON) doc/plot_load_step.py doc/load_step.png build/signoff/vismil.sim.load_step/spec/load_step/tt_esr_0.0/load_step.txt
 
 plots: cv step
+
+# Crossing corners, outside CI: each block's shortest bench once at every crossing,
+# then the fs corners at 85 C again on the first cut, whose input pair had its bulk on the tail.
+# A failing row does not stop the target, since the record keeps failures.
+CROSSINGS := build/crossings
+FIRST_CUT := 8136658
+CROSSING_SIM := signoff sim -j 3
+CROSSING_CORNERS = $(shell $(PYTHON) doc/crossings.py names all)
+FS_HOT_CORNERS = $(shell $(PYTHON) doc/crossings.py names fs_hot)
+
+crossings: all
+	rm -rf $(CROSSINGS)
+	mkdir -p $(CROSSINGS)/head $(CROSSINGS)/before $(CROSSINGS)/first_cut
+	$(PYTHON) doc/crossings.py stamp $(CROSSINGS)/run.json
+	$(PYTHON) doc/crossings.py config all signoff/vismil.toml $(CROSSINGS)/corners.toml
+
+	@# every block at every crossing
+	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/blocks $(CROSSINGS)/corners.toml \
+		bias_startup load_step dropout quiescent --corner $(CROSSING_CORNERS) 2>&1 | tee $(CROSSINGS)/head/blocks.out
+	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/loop $(CROSSINGS)/corners.toml \
+		loop --corner $(CROSSING_CORNERS) --at iload=100u,20m 2>&1 | tee $(CROSSINGS)/head/loop.out
+	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/switches $(CROSSINGS)/corners.toml \
+		mismatch --corner $(CROSSING_CORNERS) --at iload=1m,0 2>&1 | tee $(CROSSINGS)/head/switches.out
+
+	@# fs at 85 C on this commit
+	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/fs_hot_dynamics $(CROSSINGS)/corners.toml \
+		load_step loop --corner $(FS_HOT_CORNERS) 2>&1 | tee $(CROSSINGS)/head/fs_hot_dynamics.out
+	-$(CROSSING_SIM) --samples 30 --out $(CROSSINGS)/head/fs_hot_mismatch $(CROSSINGS)/corners.toml \
+		mismatch --corner $(FS_HOT_CORNERS) --at iload=1m,20m 2>&1 | tee $(CROSSINGS)/head/fs_hot_mismatch.out
+
+	@# fs at 85 C on the first cut, from its own tree
+	git archive $(FIRST_CUT) | tar -x -C $(CROSSINGS)/first_cut
+	$(PYTHON) doc/crossings.py config fs_hot signoff/vismil.toml $(CROSSINGS)/first_cut/build/fs_hot.toml
+	-cd $(CROSSINGS)/first_cut && $(CROSSING_SIM) --samples 0 --out ../before/fs_hot_dynamics build/fs_hot.toml \
+		load_step loop --corner $(FS_HOT_CORNERS) 2>&1 | tee ../before/fs_hot_dynamics.out
+	-cd $(CROSSINGS)/first_cut && $(CROSSING_SIM) --samples 30 --out ../before/fs_hot_mismatch build/fs_hot.toml \
+		mismatch --corner $(FS_HOT_CORNERS) --at iload=1m,20m 2>&1 | tee ../before/fs_hot_mismatch.out
+
+	$(PYTHON) doc/crossings.py report $(CROSSINGS) doc/crossings.rst
 
 clean:
 	rm -rf build
