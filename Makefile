@@ -4,10 +4,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/vismil.toml
+CONFIGS := $(CONFIG) signoff/ldo_core.toml
+LAYOUT := build/layout/ldo_core.gds
 BENCHES := mismatch loop load_step dropout line quiescent function startup bias_startup noise logic
 CORNER ?= tt
 
-.PHONY: all sim test measure logic signoff pending cv step plots clean
+.PHONY: all layout sim test measure logic signoff pending cv step plots clean
 
 all: build/rtl/vismil_ctrl.vvp build/rtl/startup_pair.vvp
 
@@ -20,8 +22,14 @@ build/rtl/startup_pair.vvp: rtl/vismil_ctrl.sv benches/startup_pair.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s startup_pair -o $@ $^
 
+# drawn core and its plan view (doc/ldo_core_layout.png is generated here and committed)
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ldo_core.py
+	$(PYTHON) layout/ldo_core.py $@ --png doc/ldo_core_layout.png
+
 # every bench at one corner, figures only
-sim: all
+sim: all layout
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 2>&1 | { grep -v '^Not a sign-off' || true; } || exit 1; \
 	done
@@ -32,23 +40,23 @@ measure:
 logic: all
 	$(PYTHON) tests/logic/run.py
 
-signoff: all
-	signoff run $(CONFIG)
+signoff: all layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # the pending list is printed whatever the verdict
-test: all logic measure
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+test: all layout logic measure
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # C-V curve of the compensation capacitor at three corners, for the datasheet
 CV_CORNERS := tt ss_cold ff_cold
 CV_LOG = build/signoff/vismil.sim.cc_cv/spec/cc_cv/$(1)/run.log
 
-cv:
+cv: layout
 	mkdir -p build/cv
 	@for corner in $(CV_CORNERS); do \
 		signoff sim $(CONFIG) cc_cv --corner $$corner || exit 1; \
@@ -57,7 +65,7 @@ cv:
 	$(PYTHON) doc/plot_cc_cv.py doc/cc_cv.png $(foreach corner,$(CV_CORNERS),$(corner)=build/cv/$(corner).log)
 
 # load step at tt for the datasheet
-step:
+step: layout
 	signoff sim $(CONFIG) load_step --corner tt --at esr=0
 	$(PYTHON) doc/plot_load_step.py doc/load_step.png build/signoff/vismil.sim.load_step/spec/load_step/tt_esr_0.0/load_step.txt
 
