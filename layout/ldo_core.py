@@ -35,25 +35,30 @@ VIA2 = 0.2
 # the gate bar sits this far from the diffusion, which keeps its li and met1 0.2 um from the drain strips
 GATE_GAP = 0.2
 
-# stage 1 substrate ring and the shared n-well
+# floorplan: stage 1 in its substrate ring, then Rc, then Cc, all from y = 0.4
 RING = (0.3, 0.4, 38.1, 83.81)
-WELL_BOX = (1.0, 14.5, 37.5, 83.2)
+PAIR_WELL = (1.0, 14.5, 20.2, 83.2)
+PMOS_WELL = (1.0, 14.5, 37.5, 51.3)
+RC_RING = (40.6, 0.4, 69.5, 70.39)
+RC_X, RC_Y = 42.0, 6.7
+CC_RING_X = 70.0
+CC_PITCH = 11.78
+
+# trunk columns (met3) and horizontal tracks (met2)
 TAIL_Y = 44.9
 X_GATE = 39.0
-X_OFF = 29.1
-X_OFFB = 30.125
+X_SH_DOWN = 39.9
+X_OFF = 30.125
+X_OFFB = 31.1
 X_SD = 32.325
 X_SH = 21.2
-TOP_Y = 86.0
-NMOS_LOW = -8.1
-BOTTOM_SH = -11.0
-
-# Rc and Cc
-RC_X = 42.0
-RC_RING = (40.6, -2.6, 69.5, 69.3)
-CC_X = 74.0
-CC_PITCH = 11.78
-GATE_TRUNKS = (80.0, 110.0)
+X_BIAS = 24.5
+X_VB = 23.0
+X_PBD = 26.3
+Y_SH = 56.0
+Y_X = 81.85
+Y_VIN = 82.5
+Y_GATE = 77.5
 GATE_BAR = 0.33
 
 # source/drain strip and bus pitch
@@ -314,7 +319,7 @@ def trunk(c, x, *ys):
 
 
 def stage1(c):
-    """Input pair, mirror and the PMOS that share the pair's n-well, inside a substrate ring."""
+    """Input pair and mirror: pair rows ABBA over BAAB, mirror ABBA below them."""
     nets = {}
 
     # NMOS mirror, ABBA with a dummy each end
@@ -323,7 +328,7 @@ def stage1(c):
     mirror = mos(c, left.x2 + 0.3, my, 10, 5, 4, "nfet", ["d1", "VSS", "X", "VSS", "d1"], buses=["VSS", "d1", "X"])
     right = mos(c, mirror.x2 + 0.3, my, 10, 5, 1, "nfet", ["VSS", "VSS"], tie=True)
 
-    # input pair, ABBA over BAAB
+    # input pair, ABBA over BAAB, a dummy each end of each row
     px = 2.2
     row2_y, row1_y = 17.0, 49.75
     pair = []
@@ -349,8 +354,8 @@ def stage1(c):
         y = vref_y if net == "VREF" else fb_y
         c.rect("met1", x - 0.145, y, x + 0.145, box[1] + 0.1)
         via1(c, x, y)
-    nets["VREF"] = c.rect("met2", -4.0, vref_y - BUS / 2, row2.x2 - 0.1, vref_y + BUS / 2)
-    nets["FB"] = c.rect("met2", -4.0, fb_y - BUS / 2, row2.x2 - 0.1, fb_y + BUS / 2)
+    nets["VREF"] = c.rect("met2", RING[0], vref_y - BUS / 2, row2.x2 - 0.1, vref_y + BUS / 2)
+    nets["FB"] = c.rect("met2", RING[0], fb_y - BUS / 2, row2.x2 - 0.1, fb_y + BUS / 2)
 
     # n-well taps either side of the pair, tied to the dummies
     tap_left = (px - 0.96, 15.0, px - 0.55, 83.0)
@@ -374,14 +379,19 @@ def stage1(c):
     via2(c, x_d1, gy)
     c.rect("met2", x_d1 - 0.185, gy - BUS / 2, mirror.gates[0][0] + 0.5, gy + BUS / 2)
     via1(c, mirror.gates[0][0] + 0.3, gy)
+
     # mirror sources and dummies to the ring
     extend(c, mirror.buses["VSS"], x1=RING[0] + 0.1, x2=RING[2] - 0.1)
     for x in (RING[0] + 0.205, RING[2] - 0.205):
         via1(c, x, mid_y(mirror.buses["VSS"]))
     c.rect("met1", RING[0], my + 4.0, left.centres[0], my + 6.0)
     c.rect("met1", right.centres[-1], my + 4.0, RING[2], my + 6.0)
-    return dict(nets=nets, mirror=mirror, row1=row1, row2=row2, left=left, right=right, x_tail=x_tail, x_x=x_x,
-                x_d1=x_d1, tap_right=tap_right, tap_left=tap_left)
+
+    # X also leaves the top row for the stage-2 gate
+    xb = row1.buses["X"]
+    c.rect("met2", xb[2] - 0.3, xb[1], xb[2], Y_X + BUS / 2)
+    return dict(nets=nets, mirror=mirror, row1=row1, row2=row2, x_tail=x_tail, tap_right=tap_right,
+                tap_left=tap_left)
 
 
 def pmos_column(c, s1):
@@ -410,27 +420,25 @@ def pmos_column(c, s1):
     d["tail"] = mos(c, x0, 46.0, 4, 2, 6, "pfet", ["VIN", "tail"] * 3 + ["VIN"], buses=["VIN", "tail"])
     extend(c, d["tail"].buses["tail"], x1=s1["x_tail"] - 0.2)
 
-    # well, its taps and VIN
-    c.rect("nwell", *WELL_BOX)
-    tap_far = (36.85, 15.0, 37.26, 83.0)
+    # wells, their taps and VIN
+    c.rect("nwell", *PAIR_WELL)
+    c.rect("nwell", *PMOS_WELL)
+    tap_far = (36.85, 15.0, 37.26, PMOS_WELL[3] - 0.4)
     tap(c, *tap_far, "n")
     xl, xr, xf = centre(s1["tap_left"])[0], centre(s1["tap_right"])[0], centre(tap_far)[0]
     for y in (16.15, 37.55, 45.55):
         c.rect("met2", xr - 0.16, y - BUS / 2, xf + 0.16, y + BUS / 2)
         via1(c, xr, y)
         via1(c, xf, y)
-    c.rect("met2", xl - 0.16, 82.35, xf + 0.16, 82.65)
-    for x in (xl, xr, xf):
-        via1(c, x, 82.5)
+    for x in (xl, xr):
+        via1(c, x, Y_VIN)
 
     # IBIAS, vb and pbd trunks
-    x_bias, x_vb, x_pbd = 24.5, 23.0, 26.3
     for dev in ("lim", "bias", "tail"):
-        via12(c, x_bias, mid_y(d[dev].gates[0]))
-    trunk(c, x_bias, mid_y(d["bias"].buses["IBIAS"]), mid_y(d["lim"].gates[0]), TOP_Y)
-    trunk(c, x_vb, mid_y(d["lim"].buses["vb"]), 29.55)
-    via12(c, x_pbd, 34.365)
-    trunk(c, x_pbd, NMOS_LOW, mid_y(d["pbd"].buses["pbd"]), 34.365)
+        via12(c, X_BIAS, mid_y(d[dev].gates[0]))
+    trunk(c, X_BIAS, mid_y(d["bias"].buses["IBIAS"]), mid_y(d["lim"].gates[0]), mid_y(d["tail"].gates[0]))
+    trunk(c, X_VB, mid_y(d["lim"].buses["vb"]), 29.55)
+    via12(c, X_PBD, 34.365)
 
     # GATE leaves to the right
     for dev in ("bst", "load"):
@@ -439,75 +447,80 @@ def pmos_column(c, s1):
     via1(c, px, py)
     c.rect("met2", px - 0.16, py - BUS / 2, X_GATE + 0.2, py + BUS / 2)
 
-    # OFF pad to its trunk
-    ix1, iy1, ix2, iy2 = d["invp"].gates[0]
-    c.rect("met1", X_OFF - 0.145, iy1, ix2, iy2)
-    via12(c, X_OFF, (iy1 + iy2) / 2)
+    # OFF and offb rise to the NMOS above
+    via12(c, X_OFF, centre(d["invp"].gates[0])[1])
+    extend(c, d["invp"].buses["offb"], x2=X_OFFB + 0.2)
     return d
 
 
-def nmos_row(c, s1, p):
-    """Stage 2, its OFF switch, the OFF inverter, sense and shunt-drive NMOS, below the stage-1 ring."""
+def nmos_block(c, s1, p):
+    """Stage 2, its OFF switch, the OFF inverter, sense and shunt-drive NMOS, in the substrate above the PMOS well."""
     d = {}
-    d["nd1"] = mos(c, 18.8, -5.0, 1.5, 0.5, 1, "nfet", ["shm", "VSS"], buses=["VSS", "shm"])
-    d["nd2"] = mos(c, 20.5, -5.0, 2, 0.5, 1, "nfet_lvt", ["sh", "shm"], buses=["sh", "shm"])
-    d["bst"] = mos(c, 24.9, -7.0, 4, 1, 2, "nfet", ["VSS", "pbd", "VSS"], buses=["VSS", "pbd"])
-    d["ns"] = mos(c, 29.0, -7.0, 4, 1, 2, "nfet", ["VSS", "sd", "VSS"], buses=["VSS", "sd"])
-    d["inv"] = mos(c, 33.0, -3.5, 0.5, 0.15, 1, "nfet", ["VSS", "offb"], buses=["VSS", "offb"])
-    d["off"] = mos(c, 34.6, -7.0, 4, 0.15, 2, "nfet", ["VSS", "s2", "VSS"], buses=["VSS", "s2"])
-    d["n2"] = mos(c, 36.85, -7.0, 4, 0.5, 3, "nfet", ["s2", "GATE", "s2", "GATE"], buses=["GATE", "s2"])
 
-    # shunt drive: shm joins nd1 and nd2, sh comes down from the PMOS
-    c.rect("met2", d["nd1"].x1, -6.25, d["nd2"].x2, -5.95)
+    # lower row: shunt drive and sense mirror, gates up
+    d["nd2"] = mos(c, 20.6, 53.0, 2, 0.5, 1, "nfet_lvt", ["sh", "shm"], buses=["sh", "shm"])
+    d["nd1"] = mos(c, 22.3, 53.0, 1.5, 0.5, 1, "nfet", ["shm", "VSS"], buses=["VSS", "shm"])
+    d["bst"] = mos(c, 24.9, 53.0, 4, 1, 2, "nfet", ["VSS", "pbd", "VSS"], buses=["VSS", "pbd"])
+    d["ns"] = mos(c, 28.55, 53.0, 4, 1, 2, "nfet", ["VSS", "sd", "VSS"], buses=["VSS", "sd"])
+
+    # shm joins nd1 and nd2; sh rises from the PMOS and goes on to the shunt
+    c.rect("met2", d["nd2"].x1, 51.75, d["nd1"].x2, 52.05)
     x = centre(d["nd1"].gates[0])[0]
     via12(c, x, mid_y(d["nd1"].gates[0]))
-    trunk(c, x, mid_y(d["nd1"].gates[0]), -6.1)
+    trunk(c, x, mid_y(d["nd1"].gates[0]), 51.9)
     via12(c, X_SH, mid_y(d["nd2"].gates[0]))
-    trunk(c, X_SH, BOTTOM_SH, mid_y(d["nd2"].buses["sh"]), mid_y(d["nd2"].gates[0]), mid_y(p["sh"].buses["sh"]))
+    trunk(c, X_SH, mid_y(p["sh"].buses["sh"]), mid_y(d["nd2"].buses["sh"]), mid_y(d["nd2"].gates[0]), Y_SH)
+    c.rect("met2", X_SH - 0.185, Y_SH - BUS / 2, X_SH_DOWN + 0.185, Y_SH + BUS / 2)
 
-    # sense mirror: bars joined, sd down from the sense PMOS
+    # sense mirror: bars joined, sd and pbd rise from the PMOS
     gy1, gy2 = d["ns"].gates[0][1], d["ns"].gates[0][3]
     c.rect("met1", d["bst"].gates[0][0], gy1, X_SD + 0.2, gy2)
     via12(c, X_SD, (gy1 + gy2) / 2)
-    trunk(c, X_SD, mid_y(d["ns"].buses["sd"]), (gy1 + gy2) / 2, mid_y(p["sense"].buses["sd"]))
+    extend(c, d["ns"].buses["sd"], x2=X_SD + 0.2)
+    trunk(c, X_SD, mid_y(p["sense"].buses["sd"]), mid_y(d["ns"].buses["sd"]), (gy1 + gy2) / 2)
+    trunk(c, X_PBD, mid_y(p["pbd"].buses["pbd"]), 34.365, mid_y(d["bst"].buses["pbd"]))
 
-    # OFF and offb jog right in the channel under the ring
-    ox, oy = centre(d["inv"].gates[0])
-    trunk(c, X_OFF, -0.6, 17.965)
-    route(c, [(X_OFF, -0.6), (ox, -0.6), (ox, oy)])
-    via12(c, ox, oy)
-    fx, fy = centre(d["off"].gates[0])
-    trunk(c, X_OFFB, -1.25, mid_y(p["invp"].buses["offb"]))
-    route(c, [(X_OFFB, -1.25), (fx, -1.25), (fx, -4.6)])
-    via12(c, fx, fy)
-    extend(c, d["inv"].buses["offb"], x2=fx + 0.2)
-    via2(c, fx, -4.6)
+    # lower row sources to the ring, and a substrate strip above the row
+    c.rect("met2", d["nd1"].x1, 52.4, RING[2] - 0.1, 52.7)
+    via1(c, RING[2] - 0.205, 52.55)
+    tap(c, 20.6, 58.5, RING[2] - 0.41, 58.91, "p")
 
-    # s2 and the stage-2 gate
-    c.rect("met2", d["off"].x1, -8.25, d["n2"].x2, -7.95)
-    gx, gy = centre(d["n2"].gates[0])
-    gx = d["n2"].gates[0][0] + 0.7
-    via12(c, gx, gy)
-    trunk(c, gx, gy, mid_y(s1["mirror"].buses["X"]))
-    trunk(c, X_GATE, mid_y(d["n2"].buses["GATE"]), 17.965, 28.9, 36.9, TOP_Y)
+    # upper row: OFF inverter, OFF switch and stage 2, gates down
+    d["inv"] = mos(c, 29.6, 76.0, 0.5, 0.15, 1, "nfet", ["VSS", "offb"], gate="bottom", buses=["VSS", "offb"])
+    d["off"] = mos(c, 31.6, 76.0, 4, 0.15, 2, "nfet", ["VSS", "s2", "VSS"], gate="bottom", buses=["VSS", "s2"])
+    d["n2"] = mos(c, 33.55, 76.0, 4, 0.5, 3, "nfet", ["s2", "GATE", "s2", "GATE"], gate="bottom", buses=["GATE", "s2"])
+    c.rect("met2", d["off"].x1, 80.95, d["n2"].x2, 81.25)
 
-    # substrate strip and VSS drops
-    tap(c, 17.6, -10.4, 41.0, -9.99, "p")
-    for bus_dev, x in (("nd1", 18.4), ("bst", 28.625), ("inv", 32.675), ("off", 34.325)):
-        bus = d[bus_dev].buses["VSS"]
-        extend(c, bus, x1=min(bus[0], x - 0.16), x2=max(bus[2], x + 0.16))
+    # OFF and offb
+    oy = mid_y(d["inv"].gates[0])
+    via12(c, X_OFF, oy)
+    trunk(c, X_OFF, centre(p["invp"].gates[0])[1], oy)
+    bx1, by1, bx2, by2 = d["off"].gates[0]
+    c.rect("met1", X_OFFB - 0.15, by1, bx2, by2)
+    via12(c, X_OFFB, (by1 + by2) / 2)
+    extend(c, d["inv"].buses["offb"], x2=X_OFFB + 0.2)
+    trunk(c, X_OFFB, mid_y(p["invp"].buses["offb"]), (by1 + by2) / 2, mid_y(d["inv"].buses["offb"]))
+
+    # upper row sources rise to the ring
+    for dev, x in (("inv", 29.2), ("off", 31.25)):
+        bus = d[dev].buses["VSS"]
+        extend(c, bus, x1=x - 0.16)
         via1(c, x, mid_y(bus))
-        c.rect("met1", x - 0.145, -10.2, x + 0.145, mid_y(bus))
-    extend(c, d["ns"].buses["VSS"], x1=28.4)
-    c.rect("met1", 17.6, -10.4, 17.89, RING[1] + 0.41)
+        c.rect("met1", x - 0.145, mid_y(bus), x + 0.145, RING[3] - 0.2)
+
+    # X down to the stage-2 gate; GATE out to its trunk
+    gx = 35.2
+    c.rect("met2", s1["row1"].buses["X"][2] - 0.3, Y_X - BUS / 2, gx + 0.185, Y_X + BUS / 2)
+    via12(c, gx, mid_y(d["n2"].gates[0]))
+    trunk(c, gx, mid_y(d["n2"].gates[0]), Y_X)
+    extend(c, d["n2"].buses["GATE"], x2=X_GATE + 0.2)
+    trunk(c, X_GATE, centre(p["sense"].gates[0])[1], 28.9, 36.9, Y_GATE, mid_y(d["n2"].buses["GATE"]))
     return d
 
 
-def compensation_resistor(c, s1, n):
+def compensation_resistor(c, s1):
     """Rc1 and Rc2 as one serpentine of 30 units between two dummies, with the Rc2 shunt below it."""
-    x0, y0 = RC_X, 5.0
-    pitch = RES_W + RES_SPACE
-    heads = resistor_array(c, x0, y0, 32, 60)
+    heads = resistor_array(c, RC_X, RC_Y, 32, 60)
     ring(c, *RC_RING, "p")
 
     # serpentine: odd units meet their right neighbour at the top, even ones at the bottom
@@ -528,35 +541,39 @@ def compensation_resistor(c, s1, n):
     via1(c, xa, mid_y(s1["mirror"].buses["X"]))
     c.rect("met1", xa - 0.145, mid_y(s1["mirror"].buses["X"]), xa + 0.145, heads[1][0][1] + 0.2)
 
-    # shunt across Rc2, gate from below
-    shunt = mos(c, 48.6, -1.0, 1, 0.5, 1, "nfet_lvt", ["rcm", "CCW"], gate="bottom", buses=["rcm", "CCW"])
+    # shunt across Rc2, gate from the left below the X line
+    shunt = mos(c, 48.6, 2.0, 1, 0.5, 1, "nfet_lvt", ["rcm", "CCW"], gate="bottom", buses=["rcm", "CCW"])
     joint = heads[8][0]
     xr = shunt.centres[0]
     c.rect("met1", xr - 0.145, mid_y(shunt.buses["rcm"]), xr + 0.145, joint[1] + 0.3)
     gx, gy = centre(shunt.gates[0])
-    via12(c, gx, gy)
-    trunk(c, gx, BOTTOM_SH, gy)
-    c.rect("met2", X_SH - 0.185, BOTTOM_SH - BUS / 2, gx + 0.185, BOTTOM_SH + BUS / 2)
+    ys = 2.2
+    c.rect("met1", gx - 0.145, gy, gx + 0.145, ys)
+    via1(c, gx, ys)
+    c.rect("met2", X_SH_DOWN - 0.185, ys - BUS / 2, gx + 0.16, ys + BUS / 2)
+    trunk(c, X_SH_DOWN, ys, Y_SH)
 
     # CCW leaves the last unit for the shunt and Cc
     xc = (heads[30][0][0] + heads[30][0][2]) / 2
     yc = mid_y(shunt.buses["CCW"])
     via1(c, xc, yc)
     c.rect("met1", xc - 0.145, yc, xc + 0.145, heads[30][0][1] + 0.2)
-    ccw = c.rect("met2", shunt.x2, yc - BUS / 2, CC_X - 0.5, yc + BUS / 2)
+    ccw = extend(c, shunt.buses["CCW"], x2=CC_RING_X + 2.6)
 
-    # ring to the substrate strip under the NMOS row
-    c.rect("met1", 40.655, -10.4, 40.945, RC_RING[1] + 0.2)
+    # this ring's VSS joins the stage-1 ring along the bottom
+    c.rect("met1", RING[2] - 0.2, RING[1], RC_RING[0] + 0.2, RING[1] + 0.41)
     return dict(ccw=ccw, heads=heads)
 
 
 def compensation_capacitor(c, r):
     """Cc: 24 fingers of pfet_01v8 in rows over CCW taps, in a well of its own inside an n-well ring to VIN."""
+    margin = 0.41 + 1.4 + 0.22
+    well_x1, well_y1 = CC_RING_X + margin, RC_RING[1] + margin
+    x1 = well_x1 + WELL + 0.85
+    x2 = x1 + mos_extent(10, 10, 4)
     rows = []
-    width = mos_extent(10, 10, 4)
-    x1, x2 = CC_X, CC_X + width
     for k in range(6):
-        y = 0.85 + k * CC_PITCH
+        y = well_y1 + WELL + 0.85 + k * CC_PITCH
         tap(c, x1 - 0.85, y - 0.85, x2 + 0.85, y - 0.44, "n")
         rows.append(mos(c, x1, y, 10, 10, 4, "pfet", ["CCW"] * 5, buses=["CCW"], bus_at=y - 0.645))
         above = rows[-1].gates[0][3] + 0.4
@@ -564,22 +581,22 @@ def compensation_capacitor(c, r):
             tap(c, xa, y - 0.44, xa + 0.41, above, "n")
     top = rows[-1].gates[0][3] + 0.4
     tap(c, x1 - 0.85, top, x2 + 0.85, top + 0.41, "n")
-    well = c.rect("nwell", x1 - 0.85 - WELL, -WELL, x2 + 0.85 + WELL, top + 0.41 + WELL)
+    well = c.rect("nwell", x1 - 0.85 - WELL, well_y1, x2 + 0.85 + WELL, top + 0.41 + WELL)
 
-    # GATE over the rows
-    for x in GATE_TRUNKS:
+    # GATE over the rows, fed along the top
+    trunks = (x1 + 7.0, x1 + 37.0)
+    for x in trunks:
         for row in rows:
             via12(c, x, mid_y(row.gates[0]))
-        wire(c, "met3", x, mid_y(rows[0].gates[0]), x, TOP_Y)
-        via2(c, x, TOP_Y)
-    c.rect("met2", X_GATE - 0.185, TOP_Y - BUS / 2, GATE_TRUNKS[-1] + 0.185, TOP_Y + BUS / 2)
+        wire(c, "met3", x, mid_y(rows[0].gates[0]), x, Y_GATE)
+        via2(c, x, Y_GATE)
+    c.rect("met2", X_GATE - 0.185, Y_GATE - BUS / 2, trunks[-1] + 0.185, Y_GATE + BUS / 2)
 
     # CCW from Rc lands on the left tap column
     via1(c, x1 - 0.645, mid_y(r["ccw"]))
 
-    # n-well ring to VIN, 1.27 um outside the Cc well
-    gap = 1.4 + 0.22
-    outer = (well[0] - gap - 0.41, well[1] - gap - 0.41, well[2] + gap + 0.41, well[3] + gap + 0.41)
+    # n-well ring to VIN, 1.4 um outside the Cc well
+    outer = (well[0] - margin, well[1] - margin, well[2] + margin, well[3] + margin)
     ring(c, *outer, "n")
     return dict(well=well, vin_ring=outer)
 
@@ -589,25 +606,26 @@ def build():
     s1 = stage1(c)
     p = pmos_column(c, s1)
     ring(c, *RING, "p")
-    n = nmos_row(c, s1, p)
-    r = compensation_resistor(c, s1, n)
+    n = nmos_block(c, s1, p)
+    r = compensation_resistor(c, s1)
     cc = compensation_capacitor(c, r)
 
-    # VIN from the stage-1 well link to the Cc ring
+    # VIN along the top to the Cc ring
     xv = cc["vin_ring"][0] + 0.205
-    c.rect("met2", 37.0, 82.35, xv + 0.185, 82.65)
-    trunk(c, xv, cc["vin_ring"][3] - 0.205, 82.5)
+    c.rect("met2", centre(s1["tap_left"])[0] - 0.16, Y_VIN - BUS / 2, xv + 0.185, Y_VIN + BUS / 2)
+    trunk(c, xv, cc["vin_ring"][3] - 0.205, Y_VIN)
     via1(c, xv, cc["vin_ring"][3] - 0.205)
 
     # port labels
-    c.label("met2", "VIN", 30.0, 82.5)
+    c.label("met2", "VIN", 10.0, Y_VIN)
     c.label("met1", "VSS", RING[0] + 0.205, 10.0)
-    c.label("met2", "VREF", -3.8, mid_y(s1["nets"]["VREF"]))
-    c.label("met2", "FB", -3.8, mid_y(s1["nets"]["FB"]))
-    c.label("met3", "GATE", X_GATE, TOP_Y - 1.0)
-    c.label("met3", "IBIAS", 24.5, TOP_Y - 0.5)
-    c.label("met3", "OFF", X_OFF, 5.0)
-    c.label("met2", "CCW", 71.0, mid_y(r["ccw"]))
+    c.label("met2", "VREF", RING[0] + 0.2, mid_y(s1["nets"]["VREF"]))
+    c.label("met2", "FB", RING[0] + 0.2, mid_y(s1["nets"]["FB"]))
+    c.label("met3", "GATE", X_GATE, 70.0)
+    c.label("met3", "IBIAS", X_BIAS, 48.0)
+    c.label("met3", "OFF", X_OFF, 60.0)
+    c.label("met2", "CCW", CC_RING_X - 0.2, mid_y(r["ccw"]))
+
     for layer, gap in (("nsdm", 0.19), ("psdm", 0.19), ("lvtn", 0.19), ("nwell", 0.6)):
         region = db.Region(c.cell.shapes(c.index[layer]))
         grow = int(round(gap * 1000))
