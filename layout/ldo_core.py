@@ -35,19 +35,20 @@ VIA2 = 0.2
 # the gate bar sits this far from the diffusion, which keeps its li and met1 0.2 um from the drain strips
 GATE_GAP = 0.2
 
-# floorplan: stage 1 in its substrate ring, then Rc, then Cc, all from y = 0.4
+# floorplan: stage 1 in its substrate ring, with Rc over Cc to its right
 RING = (0.3, 0.4, 38.1, 83.81)
 PAIR_WELL = (1.0, 14.5, 20.2, 83.2)
 PMOS_WELL = (1.0, 14.5, 37.5, 51.3)
-RC_RING = (40.6, 0.4, 69.5, 70.39)
-RC_X, RC_Y = 42.0, 6.7
-CC_RING_X = 70.0
+RC_RING = (39.15, 53.99, 106.53, 83.81)
+RC_X, RC_Y = 42.84, 81.59
+CC_RING = (39.15, 0.4)
 CC_PITCH = 11.78
 
 # trunk columns (met3) and horizontal tracks (met2)
 TAIL_Y = 44.9
 X_GATE = 39.0
-X_SH_DOWN = 39.9
+X_RCM = 36.3
+X_CCW = 37.1
 X_OFF = 30.125
 X_OFFB = 31.1
 X_SD = 32.325
@@ -55,10 +56,9 @@ X_SH = 21.2
 X_BIAS = 24.5
 X_VB = 23.0
 X_PBD = 26.3
-Y_SH = 56.0
 Y_X = 81.85
 Y_VIN = 82.5
-Y_GATE = 77.5
+Y_GATE = 1.25
 GATE_BAR = 0.33
 
 # source/drain strip and bus pitch
@@ -265,26 +265,39 @@ RES_SPACE = 0.48
 RES_HEAD = 2.0
 
 
-def resistor_array(c, x0, y0, count, l):
-    """count res_high_po units side by side, body l um; returns each unit's head boxes (bottom, top)."""
+def resistor_array(c, x0, y0, count, l, horizontal=False):
+    """count res_high_po units side by side, body l um, from (x0, y0); returns each unit's two head boxes.
+
+    Upright units step right from x0 with their bodies starting at y0. Horizontal units step down
+    from the one whose lower edge is y0, with their bodies starting at x0.
+    """
     pitch = RES_W + RES_SPACE
-    heads = []
-    y_top = y0 + l
+
+    def put(layer, u1, v1, u2, v2):
+        return c.rect(layer, u1, v1, u2, v2) if horizontal else c.rect(layer, v1, u1, v2, u2)
+
+    def cut(layer, u1, v1, u2, v2):
+        return c.cuts(layer, u1, v1, u2, v2, MCON_PITCH) if horizontal else c.cuts(layer, v1, u1, v2, u2, MCON_PITCH)
+
+    u0 = x0 if horizontal else y0
+    u1 = u0 + l
+    heads, vs = [], []
     for i in range(count):
-        x = x0 + i * pitch
-        c.rect("poly", x, y0 - RES_HEAD - 0.08, x + RES_W, y_top + RES_HEAD + 0.08)
-        c.rect("polyres", x, y0, x + RES_W, y_top)
+        v = y0 - i * pitch if horizontal else x0 + i * pitch
+        vs.append(v)
+        put("poly", u0 - RES_HEAD - 0.08, v, u1 + RES_HEAD + 0.08, v + RES_W)
+        put("polyres", u0, v, u1, v + RES_W)
         pair = []
-        for ya, yb in ((y0 - RES_HEAD, y0), (y_top, y_top + RES_HEAD)):
-            c.rect("licon", x + 0.08, ya, x + RES_W - 0.08, yb)
-            c.rect("li", x, ya - 0.08, x + RES_W, yb + 0.08)
-            c.cuts("mcon", x + 0.09, ya, x + RES_W - 0.09, yb, MCON_PITCH)
-            pair.append(c.rect("met1", x + 0.05, ya - 0.055, x + RES_W - 0.05, yb + 0.05))
+        for ua, ub in ((u0 - RES_HEAD, u0), (u1, u1 + RES_HEAD)):
+            put("licon", ua, v + 0.08, ub, v + RES_W - 0.08)
+            put("li", ua - 0.08, v, ub + 0.08, v + RES_W)
+            cut("mcon", ua, v + 0.09, ub, v + RES_W - 0.09)
+            pair.append(put("met1", ua - 0.055, v + 0.05, ub + 0.05, v + RES_W - 0.05))
         heads.append(pair)
-    x_end = x0 + (count - 1) * pitch + RES_W
-    c.rect("psdm", x0 - 0.11, y0 - RES_HEAD - 0.19, x_end + 0.11, y_top + RES_HEAD + 0.19)
-    c.rect("npc", x0 - 0.095, y0 - RES_HEAD - 0.175, x_end + 0.095, y_top + RES_HEAD + 0.175)
-    c.rect("rpm", x0 - 0.46, y0 - RES_HEAD - 0.28, x_end + 0.46, y_top + RES_HEAD + 0.28)
+    v1, v2 = min(vs), max(vs) + RES_W
+    put("psdm", u0 - RES_HEAD - 0.19, v1 - 0.11, u1 + RES_HEAD + 0.19, v2 + 0.11)
+    put("npc", u0 - RES_HEAD - 0.175, v1 - 0.095, u1 + RES_HEAD + 0.175, v2 + 0.095)
+    put("rpm", u0 - RES_HEAD - 0.28, v1 - 0.46, u1 + RES_HEAD + 0.28, v2 + 0.46)
     return heads
 
 
@@ -430,6 +443,8 @@ def pmos_column(c, s1):
         c.rect("met2", xr - 0.16, y - BUS / 2, xf + 0.16, y + BUS / 2)
         via1(c, xr, y)
         via1(c, xf, y)
+    c.rect("met2", xf, 45.4, CC_RING[0] + 0.4, 45.7)
+    via1(c, CC_RING[0] + 0.205, 45.55)
     for x in (xl, xr):
         via1(c, x, Y_VIN)
 
@@ -469,8 +484,15 @@ def nmos_block(c, s1, p):
     via12(c, x, mid_y(d["nd1"].gates[0]))
     trunk(c, x, mid_y(d["nd1"].gates[0]), 51.9)
     via12(c, X_SH, mid_y(d["nd2"].gates[0]))
-    trunk(c, X_SH, mid_y(p["sh"].buses["sh"]), mid_y(d["nd2"].buses["sh"]), mid_y(d["nd2"].gates[0]), Y_SH)
-    c.rect("met2", X_SH - 0.185, Y_SH - BUS / 2, X_SH_DOWN + 0.185, Y_SH + BUS / 2)
+
+    # Rc2 shunt, between the rows, near Rc's middle tap
+    d["shunt"] = mos(c, 34.0, 64.0, 1, 0.5, 1, "nfet_lvt", ["rcm", "CCW"], gate="bottom", buses=["rcm", "CCW"])
+    sx, sy = centre(d["shunt"].gates[0])
+    via1(c, sx, sy)
+    c.rect("met2", X_SH - 0.185, sy - BUS / 2, sx + 0.16, sy + BUS / 2)
+    trunk(c, X_SH, mid_y(p["sh"].buses["sh"]), mid_y(d["nd2"].buses["sh"]), mid_y(d["nd2"].gates[0]), sy)
+    extend(c, d["shunt"].buses["rcm"], x2=X_RCM + 0.2)
+    extend(c, d["shunt"].buses["CCW"], x2=X_CCW + 0.2)
 
     # sense mirror: bars joined, sd and pbd rise from the PMOS
     gy1, gy2 = d["ns"].gates[0][1], d["ns"].gates[0][3]
@@ -508,74 +530,67 @@ def nmos_block(c, s1, p):
         via1(c, x, mid_y(bus))
         c.rect("met1", x - 0.145, mid_y(bus), x + 0.145, RING[3] - 0.2)
 
-    # X down to the stage-2 gate; GATE out to its trunk
+    # X down to the stage-2 gate and on to Rc; GATE out to its trunk
     gx = 35.2
-    c.rect("met2", s1["row1"].buses["X"][2] - 0.3, Y_X - BUS / 2, gx + 0.185, Y_X + BUS / 2)
+    c.rect("met2", s1["row1"].buses["X"][2] - 0.3, Y_X - BUS / 2, RC_X - 1.0, Y_X + BUS / 2)
     via12(c, gx, mid_y(d["n2"].gates[0]))
     trunk(c, gx, mid_y(d["n2"].gates[0]), Y_X)
     extend(c, d["n2"].buses["GATE"], x2=X_GATE + 0.2)
-    trunk(c, X_GATE, centre(p["sense"].gates[0])[1], 28.9, 36.9, Y_GATE, mid_y(d["n2"].buses["GATE"]))
+    trunk(c, X_GATE, Y_GATE, centre(p["sense"].gates[0])[1], 28.9, 36.9, mid_y(d["n2"].buses["GATE"]))
     return d
 
 
-def compensation_resistor(c, s1):
-    """Rc1 and Rc2 as one serpentine of 30 units between two dummies, with the Rc2 shunt below it."""
-    heads = resistor_array(c, RC_X, RC_Y, 32, 60)
+def compensation_resistor(c, s1, n):
+    """Rc1 and Rc2 as one serpentine of 30 horizontal units between two dummies, above Cc."""
+    heads = resistor_array(c, RC_X, RC_Y, 32, 60, horizontal=True)
     ring(c, *RC_RING, "p")
 
-    # serpentine: odd units meet their right neighbour at the top, even ones at the bottom
+    # serpentine: odd units meet the unit below at the right end, even ones at the left
     for k in range(1, 30):
         end = 1 if k % 2 else 0
         a, b = heads[k][end], heads[k + 1][end]
-        y1, y2 = (a[3] - 0.55, a[3]) if end else (a[1], a[1] + 0.55)
-        c.rect("met1", a[0], y1, b[2], y2)
+        x1, x2 = (a[2] - 0.55, a[2]) if end else (a[0], a[0] + 0.55)
+        c.rect("met1", x1, b[1], x2, a[3])
 
     # dummies to the ring
-    for unit, side in ((0, RC_RING[0]), (31, RC_RING[2])):
-        for head in heads[unit]:
-            c.rect("met1", min(side, head[0]), head[1], max(side, head[2]), head[3])
+    for unit in (0, 31):
+        left, right = heads[unit]
+        c.rect("met1", RC_RING[0], left[1], left[2], left[3])
+        c.rect("met1", right[0], right[1], RC_RING[2], right[3])
 
-    # X into the first unit
-    xa = (heads[1][0][0] + heads[1][0][2]) / 2
-    extend(c, s1["mirror"].buses["X"], x2=xa + 0.16)
-    via1(c, xa, mid_y(s1["mirror"].buses["X"]))
-    c.rect("met1", xa - 0.145, mid_y(s1["mirror"].buses["X"]), xa + 0.145, heads[1][0][1] + 0.2)
+    # X into the first unit's left end, from the line along the top
+    xa = heads[1][0][0] + 0.6
+    ya = mid_y(heads[1][0])
+    c.rect("met2", xa - 0.16, ya, xa + 0.16, Y_X + BUS / 2)
+    c.rect("met2", xa - 0.16, Y_X - BUS / 2, RC_X - 1.0, Y_X + BUS / 2)
+    via1(c, xa, ya)
 
-    # shunt across Rc2, gate from the left below the X line
-    shunt = mos(c, 48.6, 2.0, 1, 0.5, 1, "nfet_lvt", ["rcm", "CCW"], gate="bottom", buses=["rcm", "CCW"])
+    # the middle tap and the far end run left to the shunt
     joint = heads[8][0]
-    xr = shunt.centres[0]
-    c.rect("met1", xr - 0.145, mid_y(shunt.buses["rcm"]), xr + 0.145, joint[1] + 0.3)
-    gx, gy = centre(shunt.gates[0])
-    ys = 2.2
-    c.rect("met1", gx - 0.145, gy, gx + 0.145, ys)
-    via1(c, gx, ys)
-    c.rect("met2", X_SH_DOWN - 0.185, ys - BUS / 2, gx + 0.16, ys + BUS / 2)
-    trunk(c, X_SH_DOWN, ys, Y_SH)
-
-    # CCW leaves the last unit for the shunt and Cc
-    xc = (heads[30][0][0] + heads[30][0][2]) / 2
-    yc = mid_y(shunt.buses["CCW"])
+    xr, yr = joint[0] + 0.3, (heads[8][0][1] + heads[9][0][3]) / 2
+    via1(c, xr, yr)
+    c.rect("met2", X_RCM - 0.185, yr - BUS / 2, xr + 0.16, yr + BUS / 2)
+    trunk(c, X_RCM, mid_y(n["shunt"].buses["rcm"]), yr)
+    xc, yc = heads[30][0][0] + 0.6, mid_y(heads[30][0])
     via1(c, xc, yc)
-    c.rect("met1", xc - 0.145, yc, xc + 0.145, heads[30][0][1] + 0.2)
-    ccw = extend(c, shunt.buses["CCW"], x2=CC_RING_X + 2.6)
+    ccw = c.rect("met2", X_CCW - 0.185, yc - BUS / 2, xc + 0.16, yc + BUS / 2)
 
-    # this ring's VSS joins the stage-1 ring along the bottom
-    c.rect("met1", RING[2] - 0.2, RING[1], RC_RING[0] + 0.2, RING[1] + 0.41)
-    return dict(ccw=ccw, heads=heads)
+    # this ring's VSS joins the stage-1 ring along the top
+    c.rect("met1", RING[2] - 0.2, RING[3] - 0.41, RC_RING[0] + 0.2, RING[3])
+    return dict(ccw=ccw, ccw_y=yc, heads=heads)
 
 
-def compensation_capacitor(c, r):
+def compensation_capacitor(c, r, n):
     """Cc: 24 fingers of pfet_01v8 in rows over CCW taps, in a well of its own inside an n-well ring to VIN."""
     margin = 0.41 + 1.4 + 0.22
-    well_x1, well_y1 = CC_RING_X + margin, RC_RING[1] + margin
+    well_x1, well_y1 = CC_RING[0] + margin, CC_RING[1] + margin
     x1 = well_x1 + WELL + 0.85
-    x2 = x1 + mos_extent(10, 10, 4)
+    x2 = x1 + mos_extent(10, 10, 6)
     rows = []
-    for k in range(6):
+    for k in range(4):
         y = well_y1 + WELL + 0.85 + k * CC_PITCH
         tap(c, x1 - 0.85, y - 0.85, x2 + 0.85, y - 0.44, "n")
-        rows.append(mos(c, x1, y, 10, 10, 4, "pfet", ["CCW"] * 5, buses=["CCW"], bus_at=y - 0.645))
+        rows.append(mos(c, x1, y, 10, 10, 6, "pfet", ["CCW"] * 7, buses=["CCW"], bus_at=y - 0.645))
         above = rows[-1].gates[0][3] + 0.4
         for xa in (x1 - 0.85, x2 + 0.44):
             tap(c, xa, y - 0.44, xa + 0.41, above, "n")
@@ -583,17 +598,20 @@ def compensation_capacitor(c, r):
     tap(c, x1 - 0.85, top, x2 + 0.85, top + 0.41, "n")
     well = c.rect("nwell", x1 - 0.85 - WELL, well_y1, x2 + 0.85 + WELL, top + 0.41 + WELL)
 
-    # GATE over the rows, fed along the top
-    trunks = (x1 + 7.0, x1 + 37.0)
+    # GATE over the rows, fed along the bottom
+    trunks = (x1 + 11.0, x1 + 52.0)
     for x in trunks:
         for row in rows:
             via12(c, x, mid_y(row.gates[0]))
-        wire(c, "met3", x, mid_y(rows[0].gates[0]), x, Y_GATE)
+        wire(c, "met3", x, Y_GATE, x, mid_y(rows[-1].gates[0]))
         via2(c, x, Y_GATE)
     c.rect("met2", X_GATE - 0.185, Y_GATE - BUS / 2, trunks[-1] + 0.185, Y_GATE + BUS / 2)
 
-    # CCW from Rc lands on the left tap column
-    via1(c, x1 - 0.645, mid_y(r["ccw"]))
+    # CCW comes down from Rc and the shunt onto the top tap strip
+    yt = top + 0.205
+    trunk(c, X_CCW, yt, r["ccw_y"], mid_y(n["shunt"].buses["CCW"]))
+    c.rect("met2", X_CCW - 0.185, yt - BUS / 2, x1 - 0.4, yt + BUS / 2)
+    via1(c, x1 - 0.645, yt)
 
     # n-well ring to VIN, 1.4 um outside the Cc well
     outer = (well[0] - margin, well[1] - margin, well[2] + margin, well[3] + margin)
@@ -607,24 +625,21 @@ def build():
     p = pmos_column(c, s1)
     ring(c, *RING, "p")
     n = nmos_block(c, s1, p)
-    r = compensation_resistor(c, s1)
-    cc = compensation_capacitor(c, r)
+    r = compensation_resistor(c, s1, n)
+    compensation_capacitor(c, r, n)
 
-    # VIN along the top to the Cc ring
-    xv = cc["vin_ring"][0] + 0.205
-    c.rect("met2", centre(s1["tap_left"])[0] - 0.16, Y_VIN - BUS / 2, xv + 0.185, Y_VIN + BUS / 2)
-    trunk(c, xv, cc["vin_ring"][3] - 0.205, Y_VIN)
-    via1(c, xv, cc["vin_ring"][3] - 0.205)
+    # VIN across the top of the pair's well
+    c.rect("met2", centre(s1["tap_left"])[0] - 0.16, Y_VIN - BUS / 2, centre(s1["tap_right"])[0] + 0.16, Y_VIN + BUS / 2)
 
     # port labels
     c.label("met2", "VIN", 10.0, Y_VIN)
     c.label("met1", "VSS", RING[0] + 0.205, 10.0)
     c.label("met2", "VREF", RING[0] + 0.2, mid_y(s1["nets"]["VREF"]))
     c.label("met2", "FB", RING[0] + 0.2, mid_y(s1["nets"]["FB"]))
-    c.label("met3", "GATE", X_GATE, 70.0)
+    c.label("met3", "GATE", X_GATE, 10.0)
     c.label("met3", "IBIAS", X_BIAS, 48.0)
     c.label("met3", "OFF", X_OFF, 60.0)
-    c.label("met2", "CCW", CC_RING_X - 0.2, mid_y(r["ccw"]))
+    c.label("met2", "CCW", RC_RING[0] + 0.2, r["ccw_y"])
 
     for layer, gap in (("nsdm", 0.19), ("psdm", 0.19), ("lvtn", 0.19), ("nwell", 0.6)):
         region = db.Region(c.cell.shapes(c.index[layer]))
