@@ -2,9 +2,7 @@
 """Layout of ldo_core, Vismil's error amplifier, drawn from SKY130 layers with klayout.db."""
 
 import argparse
-import math
 import os
-import sys
 
 import klayout.db as db
 
@@ -14,7 +12,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
+    "rpm": (86, 20), "polyres": (66, 13),
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
 }
 
@@ -34,6 +32,7 @@ VIA2 = 0.2
 
 # the gate bar sits this far from the diffusion, which keeps its li and met1 0.2 um from the drain strips
 GATE_GAP = 0.2
+GATE_BAR = 0.33
 
 # floorplan: stage 1 in its substrate ring, with Rc over Cc to its right
 RING = (0.3, 0.4, 38.1, 83.81)
@@ -59,7 +58,6 @@ X_PBD = 26.3
 Y_X = 81.85
 Y_VIN = 82.5
 Y_GATE = 1.25
-GATE_BAR = 0.33
 
 # source/drain strip and bus pitch
 SD = 0.45
@@ -99,11 +97,11 @@ class Canvas:
                 x, y = left + i * pitch, bottom + j * pitch
                 self.rect(layer, x, y, x + CUT, y + CUT)
 
-    def merged(self, layer):
-        """Merge a layer's shapes, so that abutting boxes make one polygon."""
+    def close(self, layer, gap):
+        """Merge a layer across gaps narrower than twice gap, as one implant or well."""
         shapes = self.cell.shapes(self.index[layer])
-        region = db.Region(shapes)
-        region.merge()
+        grow = round(gap / self.layout.dbu)
+        region = db.Region(shapes).sized(grow).sized(-grow).merged()
         shapes.clear()
         shapes.insert(region)
 
@@ -144,14 +142,6 @@ def wire(c, layer, x1, y1, x2, y2, width=None):
     return c.rect(layer, min(x1, x2) - width / 2, y1 - width / 2, max(x1, x2) + width / 2, y1 + width / 2)
 
 
-def route(c, points, horizontal="met2", vertical="met3"):
-    """A Manhattan path through points, with a via2 at every corner."""
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        wire(c, horizontal if abs(y1 - y2) < 1e-9 else vertical, x1, y1, x2, y2)
-    for x, y in points[1:-1]:
-        via2(c, x, y)
-
-
 # taps and rings
 
 def tap(c, x1, y1, x2, y2, kind):
@@ -185,9 +175,6 @@ class Mos:
     def __init__(self, **fields):
         self.__dict__.update(fields)
 
-    def strip(self, index):
-        return self.strips[index]
-
 
 def mos(c, x0, y0, w, l, nf, kind, nets, gate="top", heads=False, tie=False, sd=SD, buses=None, bus_at=None):
     """A row of nf gates on one diffusion, w um wide each; nets lists the nf + 1 source/drain nets.
@@ -213,13 +200,11 @@ def mos(c, x0, y0, w, l, nf, kind, nets, gate="top", heads=False, tie=False, sd=
         c.rect("poly", gx, far - up * 0.15, gx + l, bar_far if heads else bar_near)
         gates.append((gx, gx + l))
 
-    # gate bar or one head a gate
-    pads = [(gx - 0.09 if l < 0.35 else gx, gx + l + 0.09 if l < 0.35 else gx + l) for gx, _ in gates] if heads \
-        else [(gates[0][0], gates[-1][1])]
-    if not heads and nf == 1 and l < 0.35:
-        pads = [(gates[0][0] - 0.09, gates[0][1] + 0.09)]
+    # one bar for all gates, or a head for each
     gate_rects = []
-    for px1, px2 in pads:
+    for a, b in gates if heads else [(gates[0][0], gates[-1][1])]:
+        grow = max(0.0, (GATE_BAR - (b - a)) / 2)
+        px1, px2 = a - grow, b + grow
         c.rect("poly", px1, bar_near, px2, bar_far)
         lo, hi = sorted((bar_near, bar_far))
         c.cuts("licon", px1 + 0.08, lo + 0.08, px2 - 0.08, hi - 0.08, LICON_PITCH)
@@ -250,8 +235,7 @@ def mos(c, x0, y0, w, l, nf, kind, nets, gate="top", heads=False, tie=False, sd=
                 c.rect("met1", xc - STRIP / 2, far, xc + STRIP / 2, yb)
                 via1(c, xc, yb)
             bus_rects[net] = c.rect("met2", x1, yb - BUS / 2, x2, yb + BUS / 2)
-    return Mos(x1=x1, x2=x2, y1=y1, y2=y2, centres=centres, nets=nets, gates=gate_rects, buses=bus_rects,
-               strips=centres, kind=kind)
+    return Mos(x1=x1, x2=x2, y1=y1, y2=y2, centres=centres, nets=nets, gates=gate_rects, buses=bus_rects)
 
 
 def mos_extent(w, l, nf, sd=SD):
@@ -304,8 +288,7 @@ def resistor_array(c, x0, y0, count, l, horizontal=False):
 def extend(c, box, x1=None, x2=None):
     """Lengthen a horizontal bar (a bus) to x1 on the left or x2 on the right."""
     bx1, by1, bx2, by2 = box
-    layer = "met2"
-    return c.rect(layer, min(bx1, x1 if x1 is not None else bx1), by1, max(bx2, x2 if x2 is not None else bx2), by2)
+    return c.rect("met2", bx1 if x1 is None else min(bx1, x1), by1, bx2 if x2 is None else max(bx2, x2), by2)
 
 
 def centre(box):
@@ -314,14 +297,6 @@ def centre(box):
 
 def mid_y(box):
     return (box[1] + box[3]) / 2
-
-
-def gate_via(c, box, x=None):
-    """Drop from a gate bar's met1 to met2 and met3 at x, and return the point."""
-    x = (box[0] + box[2]) / 2 if x is None else x
-    y = mid_y(box)
-    via12(c, x, y)
-    return x, y
 
 
 def trunk(c, x, *ys):
@@ -641,12 +616,10 @@ def build():
     c.label("met3", "OFF", X_OFF, 60.0)
     c.label("met2", "CCW", RC_RING[0] + 0.2, r["ccw_y"])
 
+    # Neighbouring implants and wells are merged, since their gaps would be under the minimum spacing.
+    # Every gap between wells of different nets is drawn 1.4 um, wider than the 1.2 um this closes.
     for layer, gap in (("nsdm", 0.19), ("psdm", 0.19), ("lvtn", 0.19), ("nwell", 0.6)):
-        region = db.Region(c.cell.shapes(c.index[layer]))
-        grow = int(round(gap * 1000))
-        region = region.sized(grow).sized(-grow)
-        c.cell.shapes(c.index[layer]).clear()
-        c.cell.shapes(c.index[layer]).insert(region.merged())
+        c.close(layer, gap)
     return c
 
 
