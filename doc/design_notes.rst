@@ -174,3 +174,116 @@ on GATE and VIN was about half of what the device has. A check of every
 MOSFET's ad, as, pd and ps against its width and fingers (drains inside,
 sources outside, 0.29 um of diffusion) found it; it now has pd=8.58 and
 ps=17.16, and every other device matched.
+
+Drawn core
+----------
+
+ldo_core is drawn by layout/ldo_core.py as one flat cell from the kit's
+layers (``make layout``, which also writes the plan view
+doc/ldo_core_layout.png). Stage 1 sits inside a P+ substrate ring on VSS. The
+input pair is two rows of lvt PMOS fingers (w=30, l=2), ABBA over BAAB, with a
+dummy at each end of each row whose gate, source and drain are all on VIN.
+VREF and FB run between the two rows as two met2 lines of equal length, and
+each row's d1, tail and X strips meet on buses that three met3 trunks join,
+d1 and X placed symmetrically either side of tail. The NMOS mirror is one
+ABBA row under the pair with a VSS dummy at each end. The bias, tail, stage-2
+load, boost and sense PMOS share an n-well right of the pair, and the other
+NMOS, the Rc2 shunt among them, sit in the substrate above that well.
+
+Rc is a serpentine of 32 horizontal res_high_po units (w=0.35 um, body 60 um),
+eight for Rc1 and 22 for Rc2 between a dummy at each end, inside its own P+
+ring. Cc is 24 fingers (w=10 um, l=10 um) in four rows over CCW taps, in an
+n-well of its own, and an n-well ring with N+ taps on VIN surrounds that well
+1.4 um away to collect what the well injects when it is pulled below ground.
+
+Magic's device line for res_high_po_0p35 adds 0.16 um to the length it
+measures, and its resistor body stops 0.08 um inside each contact head, so a
+poly-resistor marker (66/13) drawn exactly 60 um long extracts as l=60. A pilot
+cell with one unit of each device kind passed LVS before the full cell was
+drawn.
+
+``signoff run signoff/ldo_core.toml`` passes with no DRC error in the
+KLayout deck or Magic's full rules, an LVS match, and an area
+(ldo_core.area_um2) of 9085 um2, 108.5 um by 83.8 um. The core's own row and
+the vismil benches, which now simulate the extracted core, compare with the
+schematic as follows (``signoff sim`` with and without ``--schematic``):
+
+========================================  =================  =================
+Figure                                    Extracted core     Schematic
+========================================  =================  =================
+core_gain_db at tt, ss_cold, ff_hot       51.15, 51.54,      51.15, 51.55,
+                                          50.98 dB           50.97 dB
+loop pm_deg at tt, worst normal mode      69.7 (100 uA)      69.1 (100 uA)
+loop pm_deg at tt, worst offset test      79.2 (100 uA)      78.9 (100 uA)
+load_step undershoot_mv at tt, ESR 0      38.35              38.63
+load_step undershoot_mv at tt, ESR 0.3    36.73              36.99
+========================================  =================  =================
+
+Every extracted MOSFET width and length and all 30 resistor lengths equal the
+schematic's. The extracted wiring adds 495 fF to CCW (334 fF of it the well
+to the substrate), 180 fF to GATE, 56 fF to d1, 49 fF to X and 27.4 fF to each
+of FB and VREF.
+
+At ss_cold and ff_cold, 20 mA with 0.3 ohm ESR in offset test, the loop gain
+grazes 0 dB between 8 MHz and 11 MHz. The schematic crosses three times there
+and reports 72 and 79 degrees, while the extracted core crosses once and
+reports 127 and 134 degrees (loop bench, ``--corner ss_cold`` and
+``--corner ff_cold``). Both are above the 45-degree limit, but that point's
+margin figure depends on whether the gain touches 0 dB.
+
+Cc's well junction
+~~~~~~~~~~~~~~~~~~
+
+The junction of Cc's n-well to the substrate stays in vismil.spice as the
+kit's n-well diode on the CCW port (area 3000 um2, perimeter 224 um), because
+Magic's extraction makes no device of a well junction and LVS of ldo_core
+would find nothing to match a diode in its schematic. The diode is kept for
+its forward conduction when GATE falls on leaving a test mode. The drawn well
+measures 3123 um2 with a 226 um perimeter.
+
+Magic does extract the well's capacitance to the substrate (334 fF from CCW
+to VSS), so with the extracted core that capacitance is counted twice. With
+the diode taken out of a scratch copy of the loop bench, the margin at tt
+moved from 69.7 to 69.2 degrees at 100 uA and from 80.2 to 80.0 degrees at
+20 mA, so the double count is small.
+
+Layout failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Dummy transistor left floating. The first dummy's drain and source strips
+stopped at the gate bar's edge without touching it, and LVS found a net of
+its own on one strip. The strips of a dummy now run into the bar, and a met1
+bar joins them across the gate side.
+
+psdm.1 between a device and its dummy. Dummies sit on diffusion islands
+0.3 um from the device they flank, which leaves 0.05 um between the two
+implant boxes against a 0.38 um minimum. The script now merges each implant
+and well layer across gaps under the minimum after drawing.
+
+LU.3 in the Cc rows. A Cc row 42 um long with taps only at its ends had
+P-diffusion more than 15 um from an N-tap. Every Cc row now sits on a CCW tap
+strip.
+
+VIN shorted to CCW. Merging the n-well across gaps of up to 1.28 um bridged
+the 1.27 um gap between Cc's well and the VIN ring, and LVS reported the two
+ports shorted. Wells of different nets are now drawn 1.4 um apart and the
+merge closes gaps up to 1.2 um only. The same rule showed up again
+(nwell.2a) when Cc's ring was first placed 0.9 um from the PMOS well of stage
+1, and the ring was moved.
+
+nwell.1 on the VIN ring. A 0.41 um tap with the least enclosure of 0.18 um
+gives a 0.77 um well, under the 0.84 um minimum. The ring's well now encloses
+its tap by 0.22 um.
+
+Cc rows joined only through the well. Each Cc row's tap strip ended 0.44 um
+short of the tap columns at the sides, so every row's CCW metal met the rest
+of CCW only through the n-well, which signoff's LVS rejects. The strips now
+run the full width and the columns are drawn between them.
+
+met1.2 at the shunt. The wire from the Rc2 shunt's drain to Rc's middle tap
+was first drawn beside the shunt's own drain strip, 0.085 um from it. It now
+runs on that strip.
+
+LU.2 for the NMOS moved into stage 1. After the small NMOS moved into the
+substrate above the PMOS well, the shunt-drive devices were more than 15 um
+from any P-tap. A P+ strip joined to the ring now runs just above that row.
