@@ -134,9 +134,9 @@ above Cc, whose well sits inside an n-well ring to VIN. The core's own
 configuration, `signoff run signoff/ldo_core.toml`, passes DRC and LVS with an
 area of 9085 um2 (108.5 um by 83.8 um), and its one row, the FB to GATE gain
 at 1 mA, gives 50.98 dB to 51.54 dB on the extracted netlist against a 48 dB
-limit. Since that layout, every row of signoff/vismil.toml simulates the
-extracted core while the other blocks stay schematic. The results table above
-comes from run B, before the layout.
+limit. Every row of signoff/vismil.toml now simulates the extracted core,
+while the other blocks stay schematic. The results table above comes from
+run B, before the layout.
 
 ![Plan view of ldo_core](doc/ldo_core_layout.png)
 
@@ -166,4 +166,5 @@ on the pending list, so the design is not signed off yet.
 
 - doc/design_review.rst: the findings of the plan's review, with the bench
   that covers each.
-- doc/design_notes.rst: design failures met on the way, with cause and fix.
+- doc/design_notes.rst: design and layout failures met on the way, with cause
+  and fix, and the drawn core's results.
