@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/vismil.toml
-CONFIGS := $(CONFIG) signoff/ldo_core.toml
+CORE_CONFIG := signoff/ldo_core.toml
 LAYOUT := build/layout/ldo_core.gds
 BENCHES := mismatch loop load_step dropout line quiescent function startup bias_startup noise logic
 CORNER ?= tt
@@ -40,8 +40,11 @@ measure:
 logic: all
 	$(PYTHON) tests/logic/run.py
 
+# the core's sign-off runs on one core, which keeps KLayout's DRC on one thread
+SIGNOFF_BOTH = signoff run $(CONFIG) || status=1; signoff run -j 1 $(CORE_CONFIG) || status=1
+
 signoff: all layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; $(SIGNOFF_BOTH); exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -49,7 +52,7 @@ pending:
 
 # the pending list is printed whatever the verdict
 test: all layout logic measure
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; $(SIGNOFF_BOTH); \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # C-V curve of the compensation capacitor at three corners, for the datasheet
