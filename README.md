@@ -49,7 +49,7 @@ controller enters either mode only after a 24-bit frame with the right key.
 | Block | File | Ports |
 |---|---|---|
 | ldo_bias | circuits/ldo_bias.spice | VIN VSS IBIAS BIAS_OK |
-| ldo_core | circuits/ldo_core.spice | VIN VSS VREF FB GATE IBIAS OFF |
+| ldo_core | circuits/ldo_core.spice | VIN VSS VREF FB GATE IBIAS OFF CCW |
 | ldo_pass | circuits/ldo_pass.spice | VIN GATE VOUT |
 | ldo_divider | circuits/ldo_divider.spice | VOUT TAP VSS |
 | ldo_switches | circuits/ldo_switches.spice | VIN VSS TAP FB VOUT GATE TIE OFF |
