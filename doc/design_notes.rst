@@ -220,7 +220,7 @@ load_step undershoot_mv at tt, ESR 0.3    36.73              36.99
 ========================================  =================  =================
 
 Every extracted MOSFET width and length and all 30 resistor lengths equal the
-schematic's. The extracted wiring adds 495 fF to CCW (334 fF of it the well
+schematic's. The extracted wiring adds 495 fF to CCW (334 fF of it from the well
 to the substrate), 180 fF to GATE, 56 fF to d1, 49 fF to X and 27.4 fF to each
 of FB and VREF.
 
