@@ -40,11 +40,16 @@ measure:
 logic: all
 	$(PYTHON) tests/logic/run.py
 
-# the core's sign-off runs on one core, which keeps KLayout's DRC on one thread
-SIGNOFF_BOTH = signoff run $(CONFIG) || status=1; signoff run -j 1 $(CORE_CONFIG) || status=1
+# every configuration in signoff/, one after the other
+# The core's runs on one core, which keeps KLayout's DRC on one thread.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_ALL = for config in $(CONFIGS); do \
+		jobs=; [ $$config = $(CORE_CONFIG) ] && jobs="-j 1"; \
+		signoff run $$jobs $$config || status=1; \
+	done
 
 signoff: all layout
-	@status=0; $(SIGNOFF_BOTH); exit $$status
+	@status=0; $(SIGNOFF_ALL); exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -52,7 +57,7 @@ pending:
 
 # the pending list is printed whatever the verdict
 test: all layout logic measure
-	@status=0; $(SIGNOFF_BOTH); \
+	@status=0; $(SIGNOFF_ALL); \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # C-V curve of the compensation capacitor at three corners, for the datasheet
