@@ -6,7 +6,7 @@ Vismil core bench: low-frequency gain from FB to GATE, loop closed at DC only
 
 xcore vin 0 vref fb gate ibias off ccw ldo_core
 * Cc's well junction, which sits at the level above in vismil
-xdw 0 ccw sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=224
+xdw 0 ccw sky130_fd_pr__model__parasitic__diode_pd2nw area=3123 perim=226
 xpass vin gate vout ldo_pass
 xdivider vout tap 0 ldo_divider
 

@@ -7,7 +7,8 @@ xcore VIN VSS VREF FB GATE IBIAS OFF CCW ldo_core
 
 * Cc's well to substrate, the kit's n-well diode (not the deep n-well one)
 * Magic extracts no device for this junction, so it stays here beside the drawn core.
-xdw VSS CCW sky130_fd_pr__model__parasitic__diode_pd2nw area=3000 perim=224
+* Area and perimeter are those of the drawn well.
+xdw VSS CCW sky130_fd_pr__model__parasitic__diode_pd2nw area=3123 perim=226
 xpass VIN GATE VOUT ldo_pass
 xdivider VOUT TAP VSS ldo_divider
 xswitches VIN VSS TAP FB VOUT GATE TIE OFF ldo_switches
