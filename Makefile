@@ -4,10 +4,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/vismil.toml
+CORE_CONFIG := signoff/ldo_core.toml
+LAYOUT := build/layout/ldo_core.gds
 BENCHES := mismatch loop load_step dropout line quiescent function startup bias_startup noise logic
 CORNER ?= tt
 
-.PHONY: all sim test measure logic signoff pending cv step plots loop-sweep clean
+.PHONY: all layout sim test measure logic signoff pending cv step plots loop-sweep crossings clean
 
 all: build/rtl/vismil_ctrl.vvp build/rtl/startup_pair.vvp
 
@@ -20,8 +22,14 @@ build/rtl/startup_pair.vvp: rtl/vismil_ctrl.sv benches/startup_pair.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s startup_pair -o $@ $^
 
+# drawn core and its plan view (doc/ldo_core_layout.png is generated here and committed)
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ldo_core.py
+	$(PYTHON) layout/ldo_core.py $@ --png doc/ldo_core_layout.png
+
 # every bench at one corner, figures only
-sim: all
+sim: all layout
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 2>&1 | { grep -v '^Not a sign-off' || true; } || exit 1; \
 	done
@@ -32,16 +40,24 @@ measure:
 logic: all
 	$(PYTHON) tests/logic/run.py
 
-signoff: all
-	signoff run $(CONFIG)
+# every configuration in signoff/, one after the other
+# The core's runs on one core, which keeps KLayout's DRC on one thread.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_ALL = for config in $(CONFIGS); do \
+		jobs=; [ $$config = $(CORE_CONFIG) ] && jobs="-j 1"; \
+		signoff run $$jobs $$config || status=1; \
+	done
+
+signoff: all layout
+	@status=0; $(SIGNOFF_ALL); exit $$status
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # the pending list is printed whatever the verdict
-test: all logic measure
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+test: all layout logic measure
+	@status=0; $(SIGNOFF_ALL); \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # C-V curve of the compensation capacitor at three corners, for the datasheet, with Cc's bias
@@ -52,7 +68,7 @@ CV_LOG = build/signoff/vismil.sim.cc_cv/spec/cc_cv/$(1)/run.log
 
 # The loop runs are read for cc_bias_v alone, so their margin verdict is left to the sign-off,
 # and the plot script fails if a log lacks the figure.
-cv:
+cv: layout
 	mkdir -p build/cv
 	@curves=""; \
 	for corner in $(CV_CORNERS); do \
@@ -70,15 +86,54 @@ cv:
 	$(PYTHON) doc/plot_cc_cv.py doc/cc_cv.png $$curves
 
 # load step at tt for the datasheet
-step:
+step: layout
 	signoff sim $(CONFIG) load_step --corner tt --at esr=0
 	$(PYTHON) doc/plot_load_step.py doc/load_step.png build/signoff/vismil.sim.load_step/spec/load_step/tt_esr_0.0/load_step.txt
 
 plots: cv step
 
 # phase margin from no external load to 20 mA, both modes, written to doc/loop_sweep.md
-loop-sweep:
+loop-sweep: layout
 	$(PYTHON) benches/loop_sweep.py doc/loop_sweep.md
+
+# Crossing corners, outside CI: each block's shortest bench once at every crossing,
+# then the fs corners at 85 C again on the first cut, whose input pair had its bulk on the tail.
+# A failing row does not stop the target, since the record keeps failures.
+CROSSINGS := build/crossings
+FIRST_CUT := 8136658
+CROSSING_SIM := signoff sim -j 3
+CROSSING_CORNERS = $(shell $(PYTHON) doc/crossings.py names all)
+FS_HOT_CORNERS = $(shell $(PYTHON) doc/crossings.py names fs_hot)
+
+crossings: all
+	rm -rf $(CROSSINGS)
+	mkdir -p $(CROSSINGS)/head $(CROSSINGS)/before $(CROSSINGS)/first_cut
+	$(PYTHON) doc/crossings.py stamp $(CROSSINGS)/run.json
+	$(PYTHON) doc/crossings.py config all signoff/vismil.toml $(CROSSINGS)/corners.toml
+
+	@# every block at every crossing
+	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/blocks $(CROSSINGS)/corners.toml \
+		bias_startup load_step dropout quiescent --corner $(CROSSING_CORNERS) 2>&1 | tee $(CROSSINGS)/head/blocks.out
+	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/loop $(CROSSINGS)/corners.toml \
+		loop --corner $(CROSSING_CORNERS) --at iload=100u,20m 2>&1 | tee $(CROSSINGS)/head/loop.out
+	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/switches $(CROSSINGS)/corners.toml \
+		mismatch --corner $(CROSSING_CORNERS) --at iload=1m,0 2>&1 | tee $(CROSSINGS)/head/switches.out
+
+	@# fs at 85 C on this commit
+	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/fs_hot_dynamics $(CROSSINGS)/corners.toml \
+		load_step loop --corner $(FS_HOT_CORNERS) 2>&1 | tee $(CROSSINGS)/head/fs_hot_dynamics.out
+	-$(CROSSING_SIM) --samples 30 --out $(CROSSINGS)/head/fs_hot_mismatch $(CROSSINGS)/corners.toml \
+		mismatch --corner $(FS_HOT_CORNERS) --at iload=1m,20m 2>&1 | tee $(CROSSINGS)/head/fs_hot_mismatch.out
+
+	@# fs at 85 C on the first cut, from its own tree
+	git archive $(FIRST_CUT) | tar -x -C $(CROSSINGS)/first_cut
+	$(PYTHON) doc/crossings.py config fs_hot signoff/vismil.toml $(CROSSINGS)/first_cut/build/fs_hot.toml
+	-cd $(CROSSINGS)/first_cut && $(CROSSING_SIM) --samples 0 --out ../before/fs_hot_dynamics build/fs_hot.toml \
+		load_step loop --corner $(FS_HOT_CORNERS) 2>&1 | tee ../before/fs_hot_dynamics.out
+	-cd $(CROSSINGS)/first_cut && $(CROSSING_SIM) --samples 30 --out ../before/fs_hot_mismatch build/fs_hot.toml \
+		mismatch --corner $(FS_HOT_CORNERS) --at iload=1m,20m 2>&1 | tee ../before/fs_hot_mismatch.out
+
+	$(PYTHON) doc/crossings.py report $(CROSSINGS) doc/crossings.rst
 
 clean:
 	rm -rf build
