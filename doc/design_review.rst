@@ -75,3 +75,59 @@ gives the latest value of each.
      - The reading is reported as bias and stage-1 current. The ground
        current row is measured in normal mode.
      - ``quiescent.ignd_ua`` and ``quiescent.iq_test_ua``
+
+First circuit
+-------------
+
+The first transistor cut was then read the same way, netlists and benches,
+and run outside CI at the kit's crossing corners and at conditions that no
+bench covered. Every case below was found on the schematic before the core
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 33 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - fs at 85 C, 1.6 V, passives high, 20 mA: the lvt pair's threshold is
+       lowest there, and the boost lifts X to 0.71 V, so the X-side input
+       devices kept about 80 mV of VDS. The step undershot by 67.2 mV and
+       VOUT at 20 mA fell to 1.163 V on some mismatch samples.
+     - breaks undershoot and the accuracy window at a crossing
+     - The pair's bulk goes to VIN. Body effect lifts the tail, which leaves
+       225 mV between the tail and X at full load there.
+     - rows ``undershoot_fs_hot`` and ``vout_fs_hot`` of
+       signoff/crossings.toml; ``make crossings``; fault
+       ``pair_bulk_on_tail``
+   * - The whole-circuit benches could not fail on a broken mode exit or a
+       wrongly accepted key. Only the first normal-mode window was judged,
+       the quiescent-test entry was never printed, and the start-up bench
+       ended its window before its frame.
+     - hides a broken keyed entry and mode exit
+     - The function bench prints ``vout_v`` in every normal-mode window and
+       judges the quiescent-test entry. The start-up bench prints ``vout_v``
+       after its frame too.
+     - rows function_typical, function_corners and startup; fault
+       ``fault_logic``
+   * - Offset test with no external load at 85 C: the pass device leaks
+       more than the divider draws, so VOUT minus VREF read 295 mV on ff_hot
+       and 127 mV on fs at 1.98 V.
+     - breaks the offset test as a tester runs it
+     - A bleed of about 50 uA, switched by TIE, loads VOUT in offset test
+       only.
+     - rows ``offset_test_no_load`` and ``phase_margin_test_no_load`` of
+       signoff/crossings.toml; fault ``bleed_on_complement``
+   * - Normal mode below about 20 uA of external load: 29 degrees with the
+       divider alone at tt.
+     - outside the specified range
+     - The README states the least load that keeps 45 degrees.
+     - ``make loop-sweep`` (doc/loop_sweep.md)
+   * - Cc's bias at 20 mA is below 0 V, outside the C-V plot, which
+       therefore hid the capacitance that the loop runs on at full load.
+     - misleads the datasheet
+     - The plot runs from -0.6 V to 1.2 V and marks the bias at 100 uA and
+       20 mA.
+     - ``make cv`` (doc/cc_cv.png)
