@@ -9,7 +9,7 @@ LAYOUT := build/layout/ldo_core.gds
 BENCHES := mismatch loop load_step dropout line quiescent function startup bias_startup noise logic
 CORNER ?= tt
 
-.PHONY: all layout sim test measure logic signoff pending cv step plots loop-sweep crossings clean
+.PHONY: all layout sim test measure logic signoff pending cv step plots loop-sweep crossings netlists clean
 
 all: build/rtl/vismil_ctrl.vvp build/rtl/startup_pair.vvp
 
@@ -55,9 +55,19 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# signoff tags mixed netlists as schematic, so we read which core each run simulated
+netlists:
+	@files=$$(find build/signoff/vismil/spec build/signoff/crossings/spec -name cells.spice 2>/dev/null \
+		| xargs -r grep -l '^\.subckt'); \
+	[ -n "$$files" ] || { echo "netlists: no simulated cells under build/signoff" >&2; exit 1; }; \
+	missing=$$(grep -L '^\* ldo_core, extracted by Magic' $$files); \
+	[ -z "$$missing" ] || { echo "netlists: ldo_core not extracted in" $$missing >&2; exit 1; }; \
+	echo "netlists: ldo_core extracted in all $$(echo $$files | wc -w) runs of vismil and crossings"
+
 # the pending list is printed whatever the verdict
 test: all layout logic measure
 	@status=0; $(SIGNOFF_ALL); \
+	$(MAKE) --no-print-directory netlists || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # C-V curve of the compensation capacitor at three corners, for the datasheet, with Cc's bias

@@ -73,52 +73,81 @@ always powers up in normal mode.
 
 ## Results
 
-Every figure below comes from one whole sign-off run,
-`signoff run signoff/vismil.toml` at commit 7389653 (run B, 2026-12-24), and
-is tagged with the netlist that made it. All are on the schematic, with
-junction areas and estimated wire loads, because no block is drawn yet. The
-model rows have no model yet. The typical corner is tt (VIN 1.8 V, 27 C), and
-the worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, with
+Every figure below comes from one whole sign-off run, `make test` at commit
+687f6fc on 2026-12-25 (run C). In every row of signoff/vismil.toml the error
+amplifier ldo_core is simulated from its extracted layout (capacitance only),
+and the bias, pass device, divider and switches from their schematics with
+junction areas and estimated wire loads. The table tags these figures
+"extracted core". signoff's own table prints "met on the schematic" for
+them, because not every block is drawn. The model rows have no model yet. The typical corner is tt (VIN 1.8 V, 27 C),
+and the worst case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, with
 30 or 50 mismatch samples where the row asks for them.
 
 | Row | Limit | tt | Worst over the corners | Source |
 |---|---|---|---|---|
-| Offset sigma, 50 samples | 2 mV max (stretch 1.2 mV) | 1.04 mV | | schematic |
-| Test-mode offset against the mismatch bench | 0.5 mV max | 0.21 mV | | schematic |
-| VOUT at 1 mA, 30 samples a corner | 1.17 V to 1.23 V | 1.1927 V to 1.2057 V | 1.1921 V (ss_cold) to 1.2059 V (ff_hot) | schematic |
+| Offset sigma, 50 samples | 2 mV max (stretch 1.2 mV) | 1.16 mV | | extracted core |
+| Test-mode offset against the mismatch bench | 0.5 mV max | 0.21 mV | | extracted core |
+| VOUT at 1 mA, 30 samples a corner | 1.17 V to 1.23 V | 1.1947 V to 1.2052 V | 1.1942 V (ss_cold) to 1.2058 V | extracted core |
 | Model yield of the accuracy window | 99.7% min | not built | | model |
 | Model against transistors, DC | 2 mV max | not built | | model |
-| Phase margin, normal mode, 100 uA to 20 mA, ESR 0 and 0.3 ohm | 45 deg min | 68.5 deg | 64.3 deg (ff_cold, 100 uA, ESR 0) | schematic |
-| Phase margin, offset test | 45 deg min | 78.6 deg | 76.9 deg (ff_hot, 100 uA, ESR 0) | schematic |
-| Undershoot, 100 uA to 20 mA in 1 us | 60 mV max | 39.8 mV | 43.7 mV (ss_hot, ESR 0) | schematic |
-| Dropout at 20 mA | 300 mV max | 139 mV | 181 mV (ss_cold) | schematic |
-| Line regulation, 1.6 V to 1.98 V at 10 mA | 5 mV max | 0.20 mV | 0.30 mV (ff_hot) | schematic |
-| Ground current at 100 uA | 50 uA max (tt only) | 28.0 uA | | schematic |
-| Whole circuit with controller, VOUT at 1 mA | 1.17 V to 1.23 V | 1.1994 V | 1.1989 V (ss_cold) | schematic |
-| VOUT minus VREF in offset test, nominal circuit | 6 mV max | 0.13 mV | 0.37 mV (ss_cold) | schematic |
-| VOUT after a VIN ramp from 0 V, trst_n open | 1.17 V to 1.23 V | 1.197 V to 1.200 V | 1.196 V (ff_hot, 20 mA) | schematic |
-| Bias current after a slow VIN ramp | 0.5 uA min | 2.01 uA | 1.37 uA (ss_cold) | schematic |
-| Output noise, 10 Hz to 100 kHz (stretch) | 60 uVrms max | 42.3 uVrms | 46.4 uVrms (ss_hot) | schematic |
+| Phase margin, normal mode, 100 uA to 20 mA, ESR 0 and 0.3 ohm | 45 deg min | 69.7 deg | 65.9 deg (ff_cold, 100 uA, ESR 0) | extracted core |
+| Phase margin, offset test | 45 deg min | 82.2 deg | 79.9 deg (ss_cold, 20 mA, ESR 0) | extracted core |
+| Undershoot, 100 uA to 20 mA in 1 us | 60 mV max | 38.3 mV | 42.4 mV (ss_hot, ESR 0) | extracted core |
+| Dropout at 20 mA | 300 mV max | 138 mV | 181 mV (ss_cold) | extracted core |
+| Line regulation, 1.6 V to 1.98 V at 10 mA | 5 mV max | 0.20 mV | 0.26 mV (ff_hot) | extracted core |
+| Ground current at 100 uA | 50 uA max (tt only) | 28.0 uA | | extracted core |
+| Whole circuit with controller, VOUT at 1 mA in each normal-mode window | 1.17 V to 1.23 V | 1.1994 V | 1.1989 V (ss_cold) | extracted core |
+| VOUT minus VREF in offset test, nominal circuit | 6 mV max | 0.13 mV | 0.39 mV (ss_cold) | extracted core |
+| Supply current in quiescent test (project row) | 50 uA max | 13.0 uA | 23.0 uA (ff_hot) | extracted core |
+| VOUT after a VIN ramp from 0 V and after a frame, trst_n open | 1.17 V to 1.23 V | 1.1971 V to 1.2000 V | 1.1965 V (ss_cold, 20 mA) | extracted core |
+| Bias current after a slow VIN ramp | 0.5 uA min | 2.01 uA | 1.37 uA (ss_cold) | extracted core |
+| Output noise, 10 Hz to 100 kHz (stretch) | 60 uVrms max | 40.9 uVrms | 45.2 uVrms (ss_hot) | extracted core |
 | Controller bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
 | Controller setup and hold slack, routing violations | 0 ns min, 0 | not built | | |
 
-At the plan's two hardest loop points run B gives these phase margins:
+The function bench also judges, by rows of the project's own, that TIE and
+OFF stay below 0.1 V wherever they must be low (0.44 mV at most), and the
+start-up bench judges the same after each VIN ramp and through a frame that
+the open trst_n must keep out.
 
-| Corner | Load | ESR | Normal mode | Offset test |
-|---|---|---|---|---|
-| ff_cold | 20 mA | 0 | 83.5 deg | 84.9 deg |
-| ff_cold | 20 mA | 0.3 ohm | 104.9 deg | 131.5 deg |
-| ss_cold | 100 uA | 0 | 69.0 deg | 79.0 deg |
-| ss_cold | 100 uA | 0.3 ohm | 70.4 deg | 81.7 deg |
+In normal mode Vismil keeps at least 45 degrees of phase margin from about
+17 uA of external load upward (17 uA at tt, 16 uA at fs, 85 C and 1.6 V with
+passives high, and 13 uA on ff_cold, `make loop-sweep`, doc/loop_sweep.md),
+so the specified 100 uA minimum load leaves ample margin. With the divider's
+10 uA alone the margin falls to 30 degrees at tt. In offset test a bleed of
+about 50 uA loads VOUT, and the margin with no external load is at least 68
+degrees.
 
-The C-V curve of Cc (`make cv`, below) sets its size. Of the five corners,
-Cc's bias at 100 uA is lowest on ss_cold (0.14 V, `cc_bias_v` of the loop
-bench in run B), where the curve still gives about 16 pF.
+### Crossing corners
+
+The five signed corners tie each process corner to one end of the supply and
+temperature ranges. `make crossings` runs each block's shortest bench at 22
+other pairings that the specification allows (doc/crossings.rst). The first
+cut missed the undershoot limit and the accuracy window at fs, 85 C and 1.6 V
+with passives high, and its offset test read the pass device's leakage with
+no load at 85 C. Both were mended, and signoff/crossings.toml keeps these
+cases as rows of the project's own, which CI runs beside vismil.toml. At fs,
+85 C, 1.6 V with passives high:
+
+| Figure | First cut (8136658) | Now |
+|---|---|---|
+| Undershoot, ESR 0 | 67.2 mV | 44.4 mV |
+| VOUT at 20 mA, 30 samples | 1.163 V to 1.183 V | 1.189 V to 1.202 V |
+| Offset-test reading with no load, ff at 1.98 V and 85 C | 387 mV | 0.35 mV |
+
+These figures are on the schematic core (doc/crossings.rst names the runs).
+
+### Curves
+
+The C-V curve of Cc (`make cv`) runs from -0.6 V to 1.2 V of gate-to-well
+bias and marks the bias at 100 uA and at 20 mA. At full load the bias is
+below zero on every corner plotted (-0.40 V on ss_cold, where C is about
+4.6 pF), and at 100 uA it is lowest on ss_cold (0.14 V).
 
 ![C-V curve of Cc](doc/cc_cv.png)
 
-The load step at tt with ESR 0 (load_step bench, `make step`) undershoots by
-39.8 mV and recovers without ringing, while GATE swings by about 0.5 V.
+The load step at tt with ESR 0 (`make step`, extracted core) undershoots by
+38.3 mV and recovers without ringing, while GATE swings by about 0.5 V.
 
 ![Load step at tt](doc/load_step.png)
 
@@ -127,16 +156,16 @@ doc/plot_load_step.py) and committed as the datasheet's curves.
 
 ## Layout
 
-The error amplifier ldo_core is drawn by layout/ldo_core.py (`make layout`):
-stage 1 in a substrate ring, with the common-centroid input pair, the ABBA
-mirror and the small devices, then Rc as a serpentine of res_high_po units
-above Cc, whose well sits inside an n-well ring to VIN. The core's own
-configuration, `signoff run signoff/ldo_core.toml`, passes DRC and LVS with an
-area of 9085 um2 (108.5 um by 83.8 um), and its one row, the FB to GATE gain
-at 1 mA, gives 50.98 dB to 51.54 dB on the extracted netlist against a 48 dB
-limit. Every row of signoff/vismil.toml now simulates the extracted core,
-while the other blocks stay schematic. The results table above comes from
-run B, before the layout.
+The error amplifier ldo_core is drawn by layout/ldo_core.py (`make layout`).
+Stage 1 sits in a substrate ring, with the common-centroid input pair, the
+ABBA mirror and the small devices. Rc is a serpentine of res_high_po units
+above Cc, whose well sits inside an n-well ring to VIN. Cc's well junction to
+the substrate, which Magic does not extract as a device, is placed in vismil
+on the core's CCW port. The core's own configuration,
+`signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic) and LVS
+with an area of 9085 um2 (108.5 um by 83.8 um). Its one row, the FB to GATE
+gain at 1 mA, gives 51.0 dB to 51.5 dB on the extracted netlist against a
+48 dB limit (run C).
 
 ![Plan view of ldo_core](doc/ldo_core_layout.png)
 
@@ -150,14 +179,17 @@ What is not met or not built yet is listed in signoff/pending, which
 `make sim` runs every bench on the whole regulator at the typical corner and
 prints its figures. `make test` builds the controller and the core's GDS, runs
 the project's own tests (the controller testbench and the known-answer tests
-of the loop bench's margin measurement), then the whole sign-off of both
-configurations, and prints signoff/pending. `make plots` redraws the two datasheet plots.
+of the loop bench's margin measurement), then `signoff run` on every
+configuration in signoff/ (vismil.toml, crossings.toml and ldo_core.toml),
+and prints signoff/pending. `make plots` redraws the two datasheet plots.
+`make crossings` and `make loop-sweep` run longer sweeps outside CI and write
+their generated tables into doc/.
 
 The project needs `signoff`, the sign-off command installed on the build
 machine, besides ngspice with its d_cosim Icarus interface, Icarus Verilog and
 the sky130A PDK under `$PDK_ROOT`, and Python's klayout module for the
-layout; `make plots` also needs Python's numpy and
-matplotlib (Debian's python3-numpy and python3-matplotlib). signoff runs every bench at the five
+layout; the tests and `make plots` also need Python's numpy and
+matplotlib, which .ci/run installs with pip. signoff runs every bench at the five
 corners and judges each figure against the specification. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, so the design is not signed off yet.
@@ -168,3 +200,7 @@ on the pending list, so the design is not signed off yet.
   that covers each.
 - doc/design_notes.rst: design and layout failures met on the way, with cause
   and fix, and the drawn core's results.
+- doc/crossings.rst: each block at the crossing corners (generated by
+  `make crossings`).
+- doc/loop_sweep.md: phase margin from no load to 20 mA (generated by
+  `make loop-sweep`).
