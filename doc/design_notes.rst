@@ -271,11 +271,11 @@ Cc's well junction
 ~~~~~~~~~~~~~~~~~~
 
 The junction of Cc's n-well to the substrate stays in vismil.spice as the
-kit's n-well diode on the CCW port (area 3000 um2, perimeter 224 um), because
-Magic's extraction makes no device of a well junction and LVS of ldo_core
-would find nothing to match a diode in its schematic. The diode is kept for
-its forward conduction when GATE falls on leaving a test mode. The drawn well
-measures 3123 um2 with a 226 um perimeter.
+kit's n-well diode on the CCW port, because Magic's extraction makes no
+device of a well junction and LVS of ldo_core would find nothing to match a
+diode in its schematic. The diode is kept for its forward conduction when
+GATE falls on leaving a test mode. It takes the drawn well's area and
+perimeter, 3123 um2 and 226 um (first estimated at 3000 um2 and 224 um).
 
 Magic does extract the well's capacitance to the substrate (334 fF from CCW
 to VSS), so with the extracted core that capacitance is counted twice. With
