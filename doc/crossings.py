@@ -134,10 +134,15 @@ def read_runs(folder, corners):
 
 
 def netlist_kinds(folders):
-    kinds = set()
+    """Each cell's netlist, as signoff headed it: schematic or extracted."""
+    kinds = {}
     for folder in folders:
         for netlist in Path(folder).glob("netlists/*.spice"):
-            kinds.add(netlist.name.split(".")[1])
+            cell = netlist.name.split(".")[0]
+            with open(netlist) as handle:
+                header = handle.readline()
+            kind = "extracted layout" if "extracted" in header else "schematic"
+            kinds.setdefault(kind, set()).add(cell)
     return kinds
 
 
@@ -266,7 +271,11 @@ def crossings_section(root, stamp, lines):
     for group in ("blocks", "loop", "switches"):
         runs += read_runs(root / "head" / group, CROSSINGS)
     kinds = netlist_kinds([root / "head" / group for group in ("blocks", "loop", "switches")])
-    source = " and ".join(sorted(kinds)) if kinds else "**unknown** (no netlist was found)"
+    if kinds:
+        source = " and ".join(f"{', '.join(sorted(cells))} from {'its' if len(cells) == 1 else 'their'} {kind}{'' if len(cells) == 1 else 's'}"
+                              for kind, cells in sorted(kinds.items()))
+    else:
+        source = "**unknown** (no netlist was found)"
 
     lines += heading("Crossing corners", "=")
     lines += [
@@ -279,7 +288,7 @@ def crossings_section(root, stamp, lines):
         "passives against the transistors. A figure outside the specification's limit,",
         "and a run that gave no value, is marked **FAIL**.",
         "",
-        f"Every figure comes from the blocks' {source} netlists, with no mismatch except where",
+        f"Every figure on this commit comes from {source}, with no mismatch except where",
         "a table gives samples.",
         "",
     ]

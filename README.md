@@ -126,16 +126,19 @@ other pairings that the specification allows (doc/crossings.rst). The first
 cut missed the undershoot limit and the accuracy window at fs, 85 C and 1.6 V
 with passives high, and its offset test read the pass device's leakage with
 no load at 85 C. Both were mended, and signoff/crossings.toml keeps these
-cases as rows of the project's own, which CI runs beside vismil.toml. At fs,
-85 C, 1.6 V with passives high:
+cases as rows of the project's own, which CI runs beside vismil.toml.
 
-| Figure | First cut (8136658) | Now |
+| Figure | First cut | Now (run C) |
 |---|---|---|
-| Undershoot, ESR 0 | 67.2 mV | 44.4 mV |
-| VOUT at 20 mA, 30 samples | 1.163 V to 1.183 V | 1.189 V to 1.202 V |
-| Offset-test reading with no load, ff at 1.98 V and 85 C | 387 mV | 0.35 mV |
+| Undershoot at fs, 85 C, 1.6 V, passives high, ESR 0 | 67.2 mV | 43.8 mV |
+| VOUT at 20 mA there, 30 samples | 1.163 V to 1.183 V | 1.191 V to 1.201 V |
+| Offset-test reading with no load on ff_hot | 295 mV | 0.36 mV |
 
-These figures are on the schematic core (doc/crossings.rst names the runs).
+The first cut's figures are on its schematic: the first two from
+`make crossings` (doc/crossings.rst, which runs commit 8136658 beside the
+current one), the third from the mismatch bench at no load on ff_hot at
+commit f1c4be7, before the bleed went in. The present figures are on the
+extracted core, from the rows of signoff/crossings.toml in run C.
 
 ### Curves
 
