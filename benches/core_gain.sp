@@ -1,4 +1,5 @@
 Vismil core bench: low-frequency gain from FB to GATE, loop closed at DC only
+.include circuits/vismil.spice
 .include circuits/ldo_pass.spice
 .include circuits/ldo_divider.spice
 
@@ -6,7 +7,7 @@ Vismil core bench: low-frequency gain from FB to GATE, loop closed at DC only
 
 xcore vin 0 vref fb gate ibias off ccw ldo_core
 * Cc's well junction, which sits at the level above in vismil
-xdw 0 ccw sky130_fd_pr__model__parasitic__diode_pd2nw area=3123 perim=226
+xwell 0 ccw ldo_core_well
 xpass vin gate vout ldo_pass
 xdivider vout tap 0 ldo_divider
 

@@ -9,7 +9,7 @@ Vismil loop bench: phase margin by double injection at FB
 * (vismil's trst_n pull-down is left out, since no controller is here)
 xbias vin 0 ibias bias_ok ldo_bias
 xcore vin 0 vref fbc gate ibias off ccw ldo_core
-xdw 0 ccw sky130_fd_pr__model__parasitic__diode_pd2nw area=3123 perim=226
+xwell 0 ccw ldo_core_well
 xpass vin gate vout ldo_pass
 xdivider vout tap 0 ldo_divider
 xswitches vin 0 tap fbs vout gate tie off ldo_switches

@@ -1,14 +1,19 @@
 * vismil: the regulator's five blocks with estimated wire loads
 
+* Cc's well to substrate, the kit's n-well diode (not the deep n-well one)
+* Magic extracts no device for this junction, so it sits beside the drawn core, sized as the
+* drawn well. The loop and core benches place it the same way.
+.subckt ldo_core_well VSS CCW
+xdw VSS CCW sky130_fd_pr__model__parasitic__diode_pd2nw area=3123 perim=226
+.ends ldo_core_well
+
 .subckt vismil VIN VSS VREF VOUT TIE OFF BIAS_OK TRST_N
 
 xbias VIN VSS IBIAS BIAS_OK ldo_bias
 xcore VIN VSS VREF FB GATE IBIAS OFF CCW ldo_core
 
-* Cc's well to substrate, the kit's n-well diode (not the deep n-well one)
-* Magic extracts no device for this junction, so it stays here beside the drawn core.
-* Area and perimeter are those of the drawn well.
-xdw VSS CCW sky130_fd_pr__model__parasitic__diode_pd2nw area=3123 perim=226
+* Cc's well junction
+xwell VSS CCW ldo_core_well
 xpass VIN GATE VOUT ldo_pass
 xdivider VOUT TAP VSS ldo_divider
 xswitches VIN VSS TAP FB VOUT GATE TIE OFF ldo_switches
