@@ -5,10 +5,10 @@ Vismil core bench: low-frequency gain from FB to GATE, loop closed at DC only
 
 .param iload=1m
 
-xcore vin 0 vref fb gate ibias off ccw ldo_core
+xcore vin 0 vref fb gate ibias off ccw lim ss ldo_core
 * Cc's well junction, which sits at the level above in vismil
 xwell 0 ccw ldo_core_well
-xpass vin gate vout ldo_pass
+xpass vin gate vout vout ldo_pass
 xdivider vout tap 0 ldo_divider
 
 * the bench's 2 uA sink in place of ldo_bias
@@ -21,6 +21,12 @@ vref_src vref_s 0 0.6
 rref vref_s vref 1k
 voff off_d 0 0
 roff off_d off 5k
+
+* current limit idle, soft start finished
+vlim lim_d 0 0
+rlim lim_d lim 5k
+vss ss_d 0 {vdd}
+rss ss_d ss 5k
 
 * The loop is closed through the inductor for the operating point only. At 0.1 Hz it is
 * 0.6 Gohm against the 30 kohm divider, and the capacitor ties FB to the test source.

@@ -5,19 +5,27 @@ Vismil loop bench: phase margin by double injection at FB
 .param esr=0
 .param test=0
 
-* the five blocks and wire loads as in vismil, FB split for the injection
+* the seven blocks and wire loads as in vismil, FB split for the injection
 * (vismil's trst_n pull-down is left out, since no controller is here)
-xbias vin 0 ibias bias_ok ldo_bias
-xcore vin 0 vref fbc gate ibias off ccw ldo_core
+xbias vin 0 ibias ibias_lim ibias_tsd bias_ok ldo_bias
+xcore vin 0 vref fbc gate ibias offq ccw lim ss ldo_core
 xwell 0 ccw ldo_core_well
-xpass vin gate vout ldo_pass
+xpass vin gate vout isns ldo_pass
 xdivider vout tap 0 ldo_divider
-xswitches vin 0 tap fbs vout gate tie off ldo_switches
+xswitches vin 0 tap fbs vout gate tie offq ldo_switches
+xlimit vin 0 vout isns vref ibias_lim lim ldo_limit
+xthermal vin 0 vref ibias_tsd off bias_ok offq ss ldo_thermal
 cw_gate gate 0 30f
 cw_fb fbc 0 10f
 cw_tap tap 0 10f
 cw_ibias ibias 0 10f
 cw_vout vout 0 50f
+cw_isns isns 0 20f
+cw_lim lim 0 10f
+cw_ss ss 0 10f
+cw_offq offq 0 20f
+cw_ibias_lim ibias_lim 0 10f
+cw_ibias_tsd ibias_tsd 0 10f
 
 * injection: series voltage source, then a current into the switch side
 vinj fbc fbs dc 0 ac 1

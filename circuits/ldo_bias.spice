@@ -1,6 +1,6 @@
 * ldo_bias: beta-multiplier bias with start-up and BIAS_OK
 
-.subckt ldo_bias VIN VSS IBIAS BIAS_OK
+.subckt ldo_bias VIN VSS IBIAS IBIAS_LIM IBIAS_TSD BIAS_OK
 
 * PMOS mirror, 1:1
 xp1 nbias pbias VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -21,6 +21,10 @@ xrb degen VSS VSS sky130_fd_pr__res_high_po w=1 l=60
 
 * IBIAS sink into the core's PMOS diode
 xnout IBIAS nbias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* 1 uA sinks for the current limit and the thermal sensor
+xnlim IBIAS_LIM nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xntsd IBIAS_TSD nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * start-up
 * The pull-up is four l=15 devices in series. One long device would fall in the

@@ -1,6 +1,6 @@
 * ldo_core: two-stage error amplifier with dynamic Miller compensation
 
-.subckt ldo_core VIN VSS VREF FB GATE IBIAS OFF CCW
+.subckt ldo_core VIN VSS VREF FB GATE IBIAS OFF CCW LIM SS
 
 * bias diode, ldo_bias sinks 2 uA
 xpb IBIAS IBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -21,12 +21,20 @@ xpb2 X FB tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 p
 xpb3 X FB tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xpb4 X FB tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
+* soft start, one more pair unit on the reference side
+* While SS is below VREF it takes the reference side's share, so the loop regulates to 2 SS.
+* Once SS has charged towards VIN it is off by more than 0.5 V of VSG.
+xpss d1 SS tail VIN sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
 * mirror load, 100 um2 a side
 * wide and short for a low VGS, which leaves the pair its headroom on ss_cold
 xna1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xna2 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnb1 X d1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnb2 X d1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* current limit on X, where only stage 1's 6 uA opposes it
+xnlim X LIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage 2 and its OFF switch
 * wide enough to hold GATE near ground in dropout against the clamped boost

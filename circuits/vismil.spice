@@ -1,4 +1,4 @@
-* vismil: the regulator's five blocks with estimated wire loads
+* vismil: the regulator's seven blocks with estimated wire loads
 
 * Cc's well to substrate, the kit's n-well diode (not the deep n-well one)
 * Magic extracts no device for this junction, so it sits beside the drawn core, sized as the
@@ -9,14 +9,18 @@ xdw VSS CCW sky130_fd_pr__model__parasitic__diode_pd2nw area=3123 perim=226
 
 .subckt vismil VIN VSS VREF VOUT TIE OFF BIAS_OK TRST_N
 
-xbias VIN VSS IBIAS BIAS_OK ldo_bias
-xcore VIN VSS VREF FB GATE IBIAS OFF CCW ldo_core
+xbias VIN VSS IBIAS IBIAS_LIM IBIAS_TSD BIAS_OK ldo_bias
+xcore VIN VSS VREF FB GATE IBIAS OFFQ CCW LIM SS ldo_core
 
 * Cc's well junction
 xwell VSS CCW ldo_core_well
-xpass VIN GATE VOUT ldo_pass
+xpass VIN GATE VOUT ISNS ldo_pass
 xdivider VOUT TAP VSS ldo_divider
-xswitches VIN VSS TAP FB VOUT GATE TIE OFF ldo_switches
+xswitches VIN VSS TAP FB VOUT GATE TIE OFFQ ldo_switches
+
+* protection: OFFQ is OFF, over-temperature or a bias not yet running, and drives the force-off path
+xlimit VIN VSS VOUT ISNS VREF IBIAS_LIM LIM ldo_limit
+xthermal VIN VSS VREF IBIAS_TSD OFF BIAS_OK OFFQ SS ldo_thermal
 
 * open trst_n pin reads low, so the controller stays in normal mode
 * two l=10 in series: a single w=0.42 l=20 falls in a model bin that stops the run on ss
@@ -30,5 +34,11 @@ cw_fb FB VSS 10f
 cw_tap TAP VSS 10f
 cw_ibias IBIAS VSS 10f
 cw_vout VOUT VSS 50f
+cw_isns ISNS VSS 20f
+cw_lim LIM VSS 10f
+cw_ss SS VSS 10f
+cw_offq OFFQ VSS 20f
+cw_ibias_lim IBIAS_LIM VSS 10f
+cw_ibias_tsd IBIAS_TSD VSS 10f
 
 .ends vismil

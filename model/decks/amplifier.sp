@@ -1,14 +1,18 @@
 Vismil model: error amplifier with its bias, GATE against FB at VREF 0.6 V
 .include circuits/vismil.spice
 
-xbias vin 0 ibias bias_ok ldo_bias
-xcore vin 0 vref fb gate ibias off ccw ldo_core
+xbias vin 0 ibias ibias_lim ibias_tsd bias_ok ldo_bias
+xcore vin 0 vref fb gate ibias off ccw lim ss ldo_core
 xwell 0 ccw ldo_core_well
 
 vin vin 0 {supply}
 vref vref 0 0.6
 vfb fb 0 0.6
 voff off 0 0
+
+* current limit idle, soft start finished
+vlim lim 0 0
+vss ss 0 {supply}
 
 * the pass gate and its wire
 cgate gate 0 30f

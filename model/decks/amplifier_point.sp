@@ -1,8 +1,8 @@
 Vismil model: error amplifier at its 1 mA and 20 mA operating points
 .include circuits/vismil.spice
 
-xbias vin 0 ibias bias_ok ldo_bias
-xcore vin 0 vref fb gate ibias off ccw ldo_core
+xbias vin 0 ibias ibias_lim ibias_tsd bias_ok ldo_bias
+xcore vin 0 vref fb gate ibias off ccw lim ss ldo_core
 xwell 0 ccw ldo_core_well
 
 vin vin 0 {supply}
@@ -10,6 +10,10 @@ vref vref 0 0.6
 vfb fb 0 dc {fb_1m} ac 1
 .csparam fb_heavy={fb_20m}
 voff off 0 0
+
+* current limit idle, soft start finished
+vlim lim 0 0
+vss ss 0 {supply}
 
 cgate gate 0 30f
 
