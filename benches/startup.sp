@@ -3,6 +3,7 @@ Vismil start-up bench: VIN ramps of 10 us and 1 ms from 0 V with trst_n open
 
 .param iload=20m
 .param esr=1m
+.param constant=0
 
 * two regulators, one for each ramp, each with its own controller
 xfast fast_vin 0 fast_vref fast_vout fast_tie fast_off fast_bias_ok fast_trst_n vismil
@@ -19,13 +20,17 @@ vref_src vref_s 0 0.6
 rref_fast vref_s fast_vref 1k
 rref_slow vref_s slow_vref 1k
 
-* loads
+* loads, resistive or, with constant=1, constant current
+* The electronic load draws its full current from 0.1 V up and falls to zero at 0 V,
+* so that it never pulls VOUT below ground before the pass device turns on.
 cout_fast fast_vout fast_esr 1u
 resr_fast fast_esr 0 {esr}
-rload_fast fast_vout 0 {1.2/iload}
 cout_slow slow_vout slow_esr 1u
 resr_slow slow_esr 0 {esr}
-rload_slow slow_vout 0 {1.2/iload}
+rload_fast fast_vout 0 {constant ? 1e12 : 1.2/iload}
+rload_slow slow_vout 0 {constant ? 1e12 : 1.2/iload}
+bload_fast fast_vout 0 i = {constant*iload} * min(1, max(0, v(fast_vout) / 0.1))
+bload_slow slow_vout 0 i = {constant*iload} * min(1, max(0, v(slow_vout) / 0.1))
 
 * trst_n pins open, with only their pin capacitance
 ctrst_fast fast_trst_n 0 10f
@@ -34,13 +39,13 @@ ctrst_slow slow_trst_n 0 10f
 * tester
 * After both ramps it shifts in the offset-test frame (0x5AC35A, LSB first), which the
 * open trst_n must keep out.
-vclk tclk_s 0 pulse(0 {vdd} 1050.5u 5n 5n 495n 1u)
-vsel tsel_s 0 pwl(0 0 1100u 0 1100.005u {vdd} 1124u {vdd} 1124.005u 0)
+vclk tclk_s 0 pulse(0 {vdd} 1550.5u 5n 5n 495n 1u)
+vsel tsel_s 0 pwl(0 0 1600u 0 1600.005u {vdd} 1624u {vdd} 1624.005u 0)
 vdi tdi_s 0 pwl(0 0
-+ 1101u 0 1101.005u {vdd} 1102u {vdd} 1102.005u 0 1103u 0 1103.005u {vdd} 1105u {vdd} 1105.005u 0
-+ 1106u 0 1106.005u {vdd} 1107u {vdd} 1107.005u 0 1108u 0 1108.005u {vdd} 1110u {vdd} 1110.005u 0
-+ 1114u 0 1114.005u {vdd} 1116u {vdd} 1116.005u 0 1117u 0 1117.005u {vdd} 1118u {vdd} 1118.005u 0
-+ 1119u 0 1119.005u {vdd} 1121u {vdd} 1121.005u 0 1122u 0 1122.005u {vdd} 1123u {vdd} 1123.005u 0)
++ 1601u 0 1601.005u {vdd} 1602u {vdd} 1602.005u 0 1603u 0 1603.005u {vdd} 1605u {vdd} 1605.005u 0
++ 1606u 0 1606.005u {vdd} 1607u {vdd} 1607.005u 0 1608u 0 1608.005u {vdd} 1610u {vdd} 1610.005u 0
++ 1614u 0 1614.005u {vdd} 1616u {vdd} 1616.005u 0 1617u 0 1617.005u {vdd} 1618u {vdd} 1618.005u 0
++ 1619u 0 1619.005u {vdd} 1621u {vdd} 1621.005u 0 1622u 0 1622.005u {vdd} 1623u {vdd} 1623.005u 0)
 rclk tclk_s tclk 1k
 rsel tsel_s tsel 1k
 rdi tdi_s tdi 1k
@@ -71,18 +76,22 @@ xslow_off2 slow_off_b 0 0 slow_vin slow_vin slow_off sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(fast_vout) v(fast_tie) v(fast_off) v(slow_vout) v(slow_tie) v(slow_off)
-tran 1u 1.3m
+save v(fast_vout) v(fast_tie) v(fast_off) v(slow_vout) v(slow_tie) v(slow_off) v(xfast.ccw) v(xslow.ccw)
+tran 1u 1.8m
 
 * VOUT after each ramp, then after the frame
-meas tran fast_vout_v avg v(fast_vout) from=950u to=1050u
-meas tran slow_vout_v avg v(slow_vout) from=1050u to=1100u
-meas tran fast_after_v avg v(fast_vout) from=1250u to=1300u
-meas tran slow_after_v avg v(slow_vout) from=1250u to=1300u
+meas tran fast_vout_v avg v(fast_vout) from=1450u to=1550u
+meas tran slow_vout_v avg v(slow_vout) from=1550u to=1600u
+meas tran fast_after_v avg v(fast_vout) from=1750u to=1800u
+meas tran slow_after_v avg v(slow_vout) from=1750u to=1800u
 meas tran fast_peak_v max v(fast_vout)
 meas tran slow_peak_v max v(slow_vout)
 meas tran fast_rise_time when v(fast_vout)=1.17 rise=1
 let fast_rise_us = 1e6 * fast_rise_time
+
+* Cc's well plate, pulled below ground as GATE falls on leaving force-off
+meas tran fast_ccw_min_v min v(xfast.ccw)
+meas tran slow_ccw_min_v min v(xslow.ccw)
 
 * TIE and OFF over the whole run, ramps included
 meas tran fast_tie_max_v max v(fast_tie)
@@ -97,10 +106,10 @@ let fast_tie_level = abs(v(fast_tie))
 let fast_off_level = abs(v(fast_off))
 let slow_tie_level = abs(v(slow_tie))
 let slow_off_level = abs(v(slow_off))
-meas tran fast_tie_low max fast_tie_level from=50u to=1300u
-meas tran fast_off_low max fast_off_level from=50u to=1300u
-meas tran slow_tie_low max slow_tie_level from=1050u to=1300u
-meas tran slow_off_low max slow_off_level from=1050u to=1300u
+meas tran fast_tie_low max fast_tie_level from=50u to=1800u
+meas tran fast_off_low max fast_off_level from=50u to=1800u
+meas tran slow_tie_low max slow_tie_level from=1550u to=1800u
+meas tran slow_off_low max slow_off_level from=1550u to=1800u
 
 echo "vout_v = $&fast_vout_v"
 echo "vout_v = $&slow_vout_v"
@@ -109,6 +118,8 @@ echo "vout_v = $&slow_after_v"
 echo "vout_peak_v = $&fast_peak_v"
 echo "vout_peak_v = $&slow_peak_v"
 echo "fast_rise_us = $&fast_rise_us"
+echo "ccw_min_v = $&fast_ccw_min_v"
+echo "ccw_min_v = $&slow_ccw_min_v"
 echo "tie_max_v = $&fast_tie_max_v"
 echo "tie_max_v = $&slow_tie_max_v"
 echo "off_max_v = $&fast_off_max_v"

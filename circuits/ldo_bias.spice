@@ -56,4 +56,8 @@ xg1d stack running VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xi3p BIAS_OK stopped VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3n BIAS_OK stopped VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* Newton starts from the bias running. BIAS_OK gates the force-off path of the whole IP,
+* and from a guess with it low gmin and source stepping both fail.
+.nodeset v(BIAS_OK)={vdd}
+
 .ends ldo_bias
