@@ -307,7 +307,7 @@ def trunk(c, x, *ys):
 
 
 def stage1(c):
-    """Input pair and mirror: pair rows ABBA over BAAB, mirror ABBA below them."""
+    """Input pair and mirror: pair rows ABBA over BAAB, mirror ABBA below them, soft start at a row end."""
     nets = {}
 
     # NMOS mirror, ABBA with a dummy each end
@@ -317,16 +317,22 @@ def stage1(c):
     right = mos(c, mirror.x2 + 0.3, my, 10, 5, 1, "nfet", ["VSS", "VSS"], tie=True)
 
     # input pair, ABBA over BAAB, a dummy each end of each row
+    # The soft-start device takes the place of row 1's left dummy, so the pair keeps its surroundings
+    # and its drain sits beside a d1 strip.
     px = 2.2
     row2_y, row1_y = 17.0, 49.75
     pair = []
-    for y, gate, order, buses in ((row2_y, "top", ["X", "tail", "d1", "tail", "X"], ["tail", "X", "d1"]),
-                                  (row1_y, "bottom", ["d1", "tail", "X", "tail", "d1"], ["tail", "d1", "X"])):
-        dl = mos(c, px, y, 30, 2, 1, "pfet_lvt", ["VIN", "VIN"], gate=gate, tie=True)
+    for y, gate, order, buses, soft_nets in (
+            (row2_y, "top", ["X", "tail", "d1", "tail", "X"], ["tail", "X", "d1"], None),
+            (row1_y, "bottom", ["d1", "tail", "X", "tail", "d1"], ["tail", "d1", "X"], ["tail", "d1"])):
+        if soft_nets:
+            dl = mos(c, px, y, 30, 2, 1, "pfet_lvt", soft_nets, gate=gate, buses=soft_nets)
+        else:
+            dl = mos(c, px, y, 30, 2, 1, "pfet_lvt", ["VIN", "VIN"], gate=gate, tie=True)
         main = mos(c, dl.x2 + 0.3, y, 30, 2, 4, "pfet_lvt", order, gate=gate, heads=True, buses=buses)
         dr = mos(c, main.x2 + 0.3, y, 30, 2, 1, "pfet_lvt", ["VIN", "VIN"], gate=gate, tie=True)
         pair.append((dl, main, dr))
-    (dl2, row2, dr2), (dl1, row1, dr1) = pair
+    (dl2, row2, dr2), (soft, row1, dr1) = pair
 
     # gate lines between the rows: VREF below FB
     vref_y, fb_y = row2.y2 + 1.05, row2.y2 + 1.7
@@ -345,12 +351,19 @@ def stage1(c):
     nets["VREF"] = c.rect("met2", RING[0], vref_y - BUS / 2, row2.x2 - 0.1, vref_y + BUS / 2)
     nets["FB"] = c.rect("met2", RING[0], fb_y - BUS / 2, row2.x2 - 0.1, fb_y + BUS / 2)
 
+    # soft start: row 1's buses run on over it, SS leaves left above FB
+    for net in ("tail", "d1"):
+        extend(c, row1.buses[net], x1=soft.x1)
+    sx, sy = centre(soft.gates[0])
+    via1(c, sx, sy)
+    nets["SS"] = c.rect("met2", RING[0], sy - BUS / 2, sx + 0.16, sy + BUS / 2)
+
     # n-well taps either side of the pair, tied to the dummies
     tap_left = (px - 0.96, 15.0, px - 0.55, 83.0)
     tap_right = (dr1.x2 + 0.55, 15.0, dr1.x2 + 0.96, 83.0)
     for box in (tap_left, tap_right):
         tap(c, *box, "n")
-    for dummy, box in ((dl1, tap_left), (dl2, tap_left), (dr1, tap_right), (dr2, tap_right)):
+    for dummy, box in ((dl2, tap_left), (dr1, tap_right), (dr2, tap_right)):
         xs = dummy.centres[0] if box is tap_left else dummy.centres[-1]
         ym = (dummy.y1 + dummy.y2) / 2
         c.rect("met1", min(box[0], xs), ym - 1.0, max(box[2], xs), ym + 1.0)
@@ -488,6 +501,14 @@ def nmos_block(c, s1, p):
     d["n2"] = mos(c, 33.55, 76.0, 4, 0.5, 3, "nfet", ["s2", "GATE", "s2", "GATE"], gate="bottom", buses=["GATE", "s2"])
     c.rect("met2", d["off"].x1, 80.95, d["n2"].x2, 81.25)
 
+    # current limit left of the OFF inverter, its drain bus on the X line and LIM up to the top edge
+    d["lim"] = mos(c, 26.5, 79.0, 1, 1, 1, "nfet", ["X", "VSS"], gate="bottom", buses=["X", "VSS"], bus_at=Y_X)
+    xs = d["lim"].centres[-1]
+    c.rect("met1", xs - 0.145, Y_X + BUS_PITCH, xs + 0.145, RING[3] - 0.2)
+    lx, ly = centre(d["lim"].gates[0])
+    via12(c, lx, ly)
+    wire(c, "met3", lx, ly, lx, RING[3] - 0.2)
+
     # OFF and offb
     oy = mid_y(d["inv"].gates[0])
     via12(c, X_OFF, oy)
@@ -614,6 +635,8 @@ def build():
     c.label("met3", "GATE", X_GATE, 10.0)
     c.label("met3", "IBIAS", X_BIAS, 48.0)
     c.label("met3", "OFF", X_OFF, 60.0)
+    c.label("met3", "LIM", centre(n["lim"].gates[0])[0], 83.0)
+    c.label("met2", "SS", RING[0] + 0.2, mid_y(s1["nets"]["SS"]))
     c.label("met2", "CCW", RC_RING[0] + 0.2, r["ccw_y"])
 
     # Neighbouring implants and wells are merged, since their gaps would be under the minimum spacing.
