@@ -4,6 +4,7 @@ Vismil loop bench: phase margin by double injection at FB
 .param iload=1m
 .param esr=0
 .param test=0
+.param cout=1u
 
 * the seven blocks and wire loads as in vismil, FB split for the injection
 * (vismil's trst_n pull-down is left out, since no controller is here)
@@ -44,7 +45,7 @@ voff off_d 0 0
 roff off_d off 5k
 
 * load
-cout vout nesr 1u
+cout vout nesr {cout}
 * a zero-ohm resistor is not allowed, so ESR 0 becomes 1 uohm
 resr nesr 0 {max(esr, 1u)}
 iload vout 0 {iload}

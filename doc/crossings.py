@@ -22,6 +22,7 @@ def corner(process, temp, vdd, passives):
 CROSSINGS = [
     # slow and cold, both supplies
     corner("ss", -40, 1.6, "high"),
+    corner("ss", -40, 1.8, "high"),
     corner("ss", -40, 1.98, "high"),
 
     # fast and hot, both supplies
