@@ -206,6 +206,10 @@ crossings: all
 		loop --corner $(CROSSING_CORNERS) --at iload=100u,20m 2>&1 | tee $(CROSSINGS)/head/loop.out
 	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/switches $(CROSSINGS)/corners.toml \
 		mismatch --corner $(CROSSING_CORNERS) --at iload=1m,0 2>&1 | tee $(CROSSINGS)/head/switches.out
+	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/startup $(CROSSINGS)/corners.toml \
+		startup --corner $(CROSSING_CORNERS) --at iload=100u,20m 2>&1 | tee $(CROSSINGS)/head/startup.out
+	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/limit $(CROSSINGS)/corners.toml \
+		limit --corner $(CROSSING_CORNERS) 2>&1 | tee $(CROSSINGS)/head/limit.out
 
 	@# fs at 85 C on this commit
 	-$(CROSSING_SIM) --samples 0 --out $(CROSSINGS)/head/fs_hot_dynamics $(CROSSINGS)/corners.toml \

@@ -239,9 +239,17 @@ COLUMNS += [
            {"iload": 1e-3}, high=6, magnitude=True),
     Column("Offset test 0 (mV)", "mismatch", "test_offset_mv", "VOUT minus VREF in offset test, no load",
            {"iload": 0}, high=6, magnitude=True),
+    Column("Start-up peak 100u (V)", "startup", "vout_peak_v", "highest VOUT over the 10 us and 1 ms VIN ramps, 100 uA",
+           {"iload": 100e-6}, 1.17, 1.23, digits=4),
+    Column("Start-up peak 20m (V)", "startup", "vout_peak_v", "highest VOUT over the 10 us and 1 ms VIN ramps, 20 mA",
+           {"iload": 20e-3}, 1.17, 1.23, digits=4),
+    Column("Limit 1.1 V (mA)", "limit", "limit_ma", "pass current with VOUT forced to 1.1 V", low=45, high=75),
+    Column("Fold 0 V (mA)", "limit", "fold_ma", "pass current with VOUT forced to 0 V", low=25),
     Column("Ground (uA)", "quiescent", "ignd_ua", "ground current at 100 uA, normal mode"),
     Column("Quiescent test (uA)", "quiescent", "iq_test_ua", "supply current in quiescent test"),
 ]
+
+GROUPS = ("blocks", "loop", "switches", "startup", "limit")
 
 PM_LOADS = {0: [100e-6, 300e-6, 1e-3, 3e-3, 10e-3, 20e-3], 1: [100e-6, 1e-3, 20e-3]}
 
@@ -269,9 +277,9 @@ def load_text(amps):
 
 def crossings_section(root, stamp, lines):
     runs = []
-    for group in ("blocks", "loop", "switches"):
+    for group in GROUPS:
         runs += read_runs(root / "head" / group, CROSSINGS)
-    kinds = netlist_kinds([root / "head" / group for group in ("blocks", "loop", "switches")])
+    kinds = netlist_kinds([root / "head" / group for group in GROUPS])
     if kinds:
         source = " and ".join(f"{', '.join(sorted(cells))} from {'its' if len(cells) == 1 else 'their'} {kind}{'' if len(cells) == 1 else 's'}"
                               for kind, cells in sorted(kinds.items()))
