@@ -49,10 +49,10 @@ def run_script(script, *arguments):
     return ran.returncode, ran.stdout, ran.stderr
 
 
-def expect_failure(label, script, output, *arguments):
+def expect_failure(label, script, output, *arguments, reason=""):
     output.unlink(missing_ok=True)
     code, _, error = run_script(script, output, *arguments)
-    check(code != 0 and script in error and not output.exists(),
+    check(code != 0 and script in error and reason in error and not output.exists(),
           f"{label}: exit {code}, message {error.strip()[:90]!r}, picture written {output.exists()}")
 
 
@@ -190,6 +190,23 @@ def test_startup(root, stamp):
           and "ldo_core schematic, 20 mA: VOUT peaks at 1.2200 V" in text,
           f"start-up on both netlists: {text.strip() or error.strip()}")
     expect_failure("start-up with the same netlist twice", "plot_startup.py", output, stamp, out, "tt", out)
+
+    # the same deck into a constant-current load, named by --bench
+    constant = root / "startup_cc"
+    folder = write_run(constant, "startup_cc", "tt_constant_1_iload_20m", "tt", {"constant": 1, "iload": "20m"}, {},
+                       {"startup.txt": np.column_stack(columns)}, deck)
+    (folder / "run.log").write_text(log)
+    output.unlink(missing_ok=True)
+    code, text, error = run_script("plot_startup.py", "--bench", "startup_cc", output, stamp, constant, "tt")
+    check(code == 0 and "ldo_core extracted, 20 mA constant current: VOUT peaks at 1.2100 V" in text
+          and "100 uA" not in text and output.exists(),
+          f"start-up into a constant-current load: {text.strip() or error.strip()}")
+    code, text, error = run_script("plot_startup.py", output, stamp, out, "tt", "--bench", "startup")
+    check(code == 0 and "ldo_core extracted, 100 uA: VOUT peaks at 1.2100 V" in text and "constant" not in text,
+          f"start-up with --bench startup last: {text.strip() or error.strip()}")
+    expect_failure("start-up into a constant-current load from the resistive runs", "plot_startup.py", output,
+                   "--bench", "startup_cc", stamp, out, "tt")
+    expect_failure("start-up with --bench and no name", "plot_startup.py", output, stamp, out, "tt", "--bench")
     columns[2] = columns[2][::-1]
     (out / "spec" / "startup" / "tt_iload_20m" / "startup.txt").write_text(
         "\n".join(" ".join(f"{x:e}" for x in row) for row in np.column_stack(columns)) + "\n")
