@@ -141,6 +141,75 @@ def test_dropout(root, stamp):
     expect_failure("dropout with a garbled sweep", "plot_dropout.py", output, stamp, out, "tt,ss_cold")
 
 
+def fold_table(limit_ma, fold_ma, rows=121):
+    """VOUT forced from 1.2 V to 0 V, the current rising to the limit at 1.1 V and folding back to ground."""
+    vforce = np.linspace(1.2, 0, rows)
+    current = np.where(vforce > 1.1, limit_ma * (1.2 - vforce) / 0.1, fold_ma + (limit_ma - fold_ma) * vforce / 1.1)
+    return np.column_stack([vforce, vforce, vforce, 1e-3 * current])
+
+
+def limit_tree(root, curves, logs=None):
+    out = root / "limit"
+    for corner, (limit_ma, fold_ma) in curves.items():
+        log = (logs or {}).get(corner, {"limit_ma": limit_ma, "fold_ma": fold_ma})
+        write_run(out, "limit", corner, corner, {}, log, {"limit.txt": fold_table(limit_ma, fold_ma)})
+    return out
+
+
+def test_foldback(root, stamp):
+    output = root / "foldback.png"
+    cases = [({"tt": (60.0, 25.0), "ss_cold": (70.0, 20.0)}, "least fold 20.0 mA at ss_cold",
+              "limit from 60.0 mA at tt to 70.0 mA at ss_cold"),
+             ({"tt": (70.0, 20.0), "ss_cold": (60.0, 25.0)}, "least fold 20.0 mA at tt",
+              "limit from 60.0 mA at ss_cold to 70.0 mA at tt")]
+    for number, (curves, fold, limits) in enumerate(cases):
+        out = limit_tree(root / f"foldback{number}", curves)
+        for corners in ("tt,ss_cold", "ss_cold,tt"):
+            output.unlink(missing_ok=True)
+            code, text, error = run_script("plot_foldback.py", output, stamp, out, corners)
+            limit_ma, fold_ma = curves["tt"]
+            known = f"foldback at tt: limit {limit_ma:.1f} mA at VOUT 1.1 V, fold {fold_ma:.1f} mA at 0 V"
+            check(code == 0 and known in text and fold in text and limits in text and output.exists(),
+                  f"foldback case {number}, corners {corners}: {text.strip() or error.strip()}")
+
+    # a printed limit within 1 mA of the curve stands
+    curves = {"tt": (60.0, 25.0), "ss_cold": (70.0, 20.0)}
+    out = limit_tree(root / "foldback_near", curves, {"tt": {"limit_ma": 60.8, "fold_ma": 25.0}})
+    output.unlink(missing_ok=True)
+    code, text, error = run_script("plot_foldback.py", output, stamp, out, "tt,ss_cold")
+    check(code == 0 and "limit 60.8 mA" in text,
+          f"foldback with limit_ma 0.8 mA off the curve: {text.strip() or error.strip()}")
+
+    # one broken input at a time, each in a tree of its own
+    def broken(label, reason, change=None, logs=None, corners="tt,ss_cold"):
+        folder = root / ("foldback_" + label.replace(" ", "_"))
+        out = limit_tree(folder, curves, logs)
+        if change:
+            change(out / "spec" / "limit" / "tt" / "limit.txt")
+        expect_failure(f"foldback with {label}", "plot_foldback.py", output, stamp, out, corners, reason=reason)
+
+    def write(path, data):
+        path.write_text("\n".join(" ".join(f"{x:.10e}" for x in row) for row in data) + "\n")
+
+    table = fold_table(60.0, 25.0)
+    broken("a corner's run missing", "0 runs at ff_hot", corners="tt,ss_cold,ff_hot")
+    broken("no limit.txt", ": no /", lambda path: path.unlink())
+    broken("limit.txt not numbers", "not a table of numbers",
+           lambda path: path.write_text("1.2 1.2 1.2\nnot numbers\n"))
+    broken("three columns", "rows of 4", lambda path: write(path, table[:, :3]))
+    broken("too few rows", "rows of 4", lambda path: write(path, table[:5]))
+    broken("a rising sweep", "does not fall", lambda path: write(path, table[::-1]))
+    shifted = table.copy()
+    shifted[:, 2] += 1e-3
+    broken("sweep columns that disagree", "disagree", lambda path: write(path, shifted))
+    broken("no limit_ma", "prints limit_ma 0 times", logs={"tt": {"fold_ma": 25.0}})
+    broken("no fold_ma", "prints fold_ma 0 times", logs={"tt": {"limit_ma": 60.0}})
+    broken("a garbled limit_ma", "prints limit_ma 0 times", logs={"tt": {"limit_ma": "6o.0", "fold_ma": 25.0}})
+    broken("a garbled fold_ma", "prints fold_ma 0 times", logs={"tt": {"limit_ma": 60.0, "fold_ma": "2.5.0"}})
+    broken("limit_ma 2 mA off the curve", "the curve reads 60.00 mA",
+           logs={"tt": {"limit_ma": 62.0, "fold_ma": 25.0}})
+
+
 def test_psrr(root, stamp):
     output = root / "psrr.png"
     frequency = 10 ** (1 + np.arange(121) / 20)
@@ -273,6 +342,7 @@ def test_empty(root, stamp):
     expect_failure("psrr with no runs", "plot_psrr.py", output, stamp, empty, "tt")
     expect_failure("noise with no runs", "plot_noise.py", output, stamp, empty, "tt")
     expect_failure("start-up with no runs", "plot_startup.py", output, stamp, empty, "tt")
+    expect_failure("foldback with no runs", "plot_foldback.py", output, stamp, empty, "tt")
     expect_failure("load step with no runs", "plot_load_step.py", output, stamp, empty, empty)
 
 
@@ -285,6 +355,7 @@ def main():
         stamp.write_text("commit = abc1234\ncommand = make plots\n")
         test_phase_margin(root, stamp)
         test_dropout(root, stamp)
+        test_foldback(root, stamp)
         test_psrr(root, stamp)
         test_noise(root, stamp)
         test_startup(root, stamp)
