@@ -176,6 +176,15 @@ plots: all
 	$(PYTHON) doc/plot_startup.py doc/startup.png $(PLOT_STAMP) $(PLOTS)/startup tt $(PLOTS)/startup_schematic \
 		$(PLOT_SUMMARY)
 
+	@# current limit and foldback at every corner
+	$(PLOT_SIM) limit --corner $(PLOT_CORNERS) --out $(PLOTS)/limit
+	$(PYTHON) doc/plot_foldback.py doc/foldback.png $(PLOT_STAMP) $(PLOTS)/limit $(PLOT_CORNERS) $(PLOT_SUMMARY)
+
+	@# start-up at tt into a 20 mA constant-current load
+	$(PLOT_SIM) startup_cc --corner tt --at constant=1 --at iload=20m --out $(PLOTS)/startup_cc
+	$(PYTHON) doc/plot_startup.py --bench startup_cc doc/startup_cc.png $(PLOT_STAMP) $(PLOTS)/startup_cc tt \
+		$(PLOT_SUMMARY)
+
 	@# VOUT over the mismatch samples at every corner, with the model's distribution
 	$(PLOT_SIM) mismatch model --corner $(PLOT_CORNERS) --out $(PLOTS)/spread > $(PLOTS)/spread.out
 	$(PYTHON) doc/plot_vout_spread.py doc/vout_spread.png $(PLOT_STAMP) $(PLOTS)/spread
