@@ -131,3 +131,117 @@ was drawn.
      - The plot runs from -0.6 V to 1.2 V and marks the bias at 100 uA and
        20 mA.
      - ``make cv`` (doc/cc_cv.png)
+
+Drawn core, model, flow and datasheet
+-------------------------------------
+
+The landed design, with the core drawn and extracted in every row, was read
+again and run outside CI one bench at one corner. Every locked row held. The
+findings are what an integrator meets that no row covered, and where the
+documents and the runs disagreed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 33 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Leaving quiescent test after VOUT has decayed (12 kohm, 1 uF) drew
+       97 mA to 218 mA from VIN, and leaving offset test on ff_cold 189 mA,
+       with Cc's well plate down to -0.74 V. The function bench held
+       quiescent test for 50 us only, so the exit looked mild.
+     - trips a tester's supply clamp
+     - The current limit bounds every exit, and the soft start restarts
+       whenever the force-off path releases.
+     - row ``mode_exit_current`` (bench ``mode_exit``)
+   * - Start-up at 100 uA on ss_cold with a 1 ms VIN ramp peaked at
+       1.2325 V, because the pass device was fully on before BIAS_OK rose.
+       On a 10 us ramp at cold the loop left saturation too late.
+     - the output leaves its window on a slow cold power-up
+     - The force-off path is held until BIAS_OK rises, and the loop's
+       reference ramps up from that release (soft start).
+     - rows ``startup_peak`` and, at cold crossings,
+       ``startup_peak_cold``
+   * - VIN stepping from 1.98 V to 1.6 V in 1 us at 10 mA dipped VOUT by
+       26.5 mV to 1.171 V on ss_cold, and no document gave the figure.
+     - a supply droop takes the rail out of its window
+     - The datasheet gives the dip at every corner from a run. The fix,
+       better rejection at high frequency, is left for later work.
+     - bench ``line_step`` (no row)
+   * - More output capacitance lowers the margin: 52.8 degrees at 2.2 uF
+       and 42.8 degrees at 4.7 uF on ff_cold at 100 uA. The datasheet gave
+       1 uF only.
+     - an integrator's extra decoupling costs margin
+     - The datasheet states 0.47 uF to 2.2 uF in total, with ESR 0 to
+       0.3 ohm.
+     - row ``phase_margin_output_capacitance``
+   * - A pending tool row blamed signoff for tagging rows "met on the
+       schematic", which it does rightly while any cell runs from its
+       schematic.
+     - a false tool row
+     - The row is gone. The README's own tag and ``make netlists`` say which
+       core ran.
+     - signoff/pending
+   * - The 30 mismatch samples are the same draws at every corner, so "150
+       samples" overstated the evidence.
+     - overstates the evidence
+     - The datasheet says 30 draws at five corners, and ``make spread``
+       checks the model's offset sigma against the 50-sample run at tt.
+     - ``make spread``; the datasheet's wording
+
+Protection
+----------
+
+The current limit and the thermal shutdown were planned once every row
+stood and read against the specification, the plan and the landed netlists
+by hand and from the kit's model files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 33 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A limiter that pulls GATE up must beat the stage-2 NMOS at full drive,
+       0.25 mA to over 1 mA, so the limit would move by tens of mA.
+     - breaks the limit
+     - The limiter pulls node X down through LIM, where only the 6 uA of
+       stage 1 opposes it.
+     - rows ``limit_current`` and ``fold_current`` at every corner;
+       ``make crossings``
+   * - A limit loop closed at GATE crosses near 0.5 GHz with negative
+       margin, and the main loop bench cannot see it.
+     - oscillation while limiting
+     - The comparison node is the limit loop's dominant pole, and the loop
+       acts on X.
+     - row ``limit_loop_margin``; GATE ripple in the short bench
+   * - A threshold of an NMOS VGS over a resistor spreads 1.67 times, and
+       a fold tied to IBIAS moves with temperature, so start-up into a 20 mA
+       constant-current load stalled on ss_hot.
+     - breaks start-up into a constant-current load
+     - Threshold and fold are made from VREF over res_high_po.
+     - rows ``fold_current`` and ``startup_constant_current``
+   * - A resistor from VOUT into the limiter raises the threshold as VOUT
+       falls, and a fold at the sensing scale draws 15 uA to 50 uA in
+       regulation.
+     - breaks foldback and the ground current
+     - The fold is max(0, 2 VREF - VOUT) at 1 uA scale, and the comparison
+       runs at 2 uA to 4 uA after a 20:1 mirror.
+     - rows ``ground_current`` and ``fold_current``
+   * - A thermal transient at 150 C can neither shut down (no self-heating)
+       nor restart (release lies below 150 C), so a missing hysteresis or a
+       wrong polarity is never seen.
+     - benches that cannot fail
+     - DC sweeps of temperature up and down, and transients at 175 C from
+       the 85 C state and at 85 C from the 175 C state.
+     - rows ``thermal_trip``, ``thermal_hysteresis``,
+       ``thermal_shutdown_off`` and ``thermal_restart``
+   * - A threshold of VREF over a 240 kohm resistor draws 2.5 uA from VREF,
+       which arrives through 1 kohm, so VOUT moves by 5 mV.
+     - shifts the main figure
+     - VREF drives gates only.
+     - rows ``vout_accuracy`` and ``model_agreement`` with the limit in

@@ -25,22 +25,31 @@ controller enters either mode only after a 24-bit frame with the right key.
 ```
         VIN
          |
-   +-----+------+  IBIAS  +---------------------------+  GATE  +-----------+
-   |  ldo_bias  |-------->|  ldo_core                 |------->| ldo_pass  |---+--> VOUT
-   | beta mult. |         |  stage 1: lvt pair        |        | pfet_01v8 |   |    1 uF + ESR
-   | start-up   |  VREF ->|  stage 2: NMOS CS, P load |        +-----------+   |    0.1 to 20 mA
-   +-----+------+         |  Rc1, Rc2 + shunt, Cc     |                        |
-         |                |  sense 1/1000, OFF switch |<-- FB                  |
-      BIAS_OK             +---------------------------+     |                  |
-         |                                 +----------------+-------+   +-----+-------+
-         |                                 | ldo_switches           |<--| ldo_divider |
-         |                                 | TAP to FB (normal)     |TAP| R1 = R2     |
-         |                                 | VOUT to FB (offset)    |   +-------------+
-         |                                 | VIN to GATE (force-off)|
-         |                                 +-----------+------------+
-         |                                         TIE | OFF
-         |            +----------------------------+   |
-         +----------->| vismil_ctrl (SystemVerilog)|---+
+   +-----+------+  IBIAS  +---------------------------+  GATE  +---------------+
+   |  ldo_bias  |-------->|  ldo_core                 |------->| ldo_pass      |---+--> VOUT
+   | beta mult. |         |  stage 1: lvt pair + SS   |        | pfet_01v8     |   |    1 uF + ESR
+   | start-up   |  VREF ->|  stage 2: NMOS CS, P load |        | sense finger  |   |    0.1 to 20 mA
+   +--+---+--+--+         |  Rc1, Rc2 + shunt, Cc     |        +-------+-------+   |
+      |   |  |           |  sense 1/1000, OFF switch |<-- FB          | ISNS      |
+      |   |  |           |  LIM pull-down on X       |<-- LIM         v           |
+      |   |  |           +---------+--------------+--+     ^    +---------------+  |
+      |   |  |      IBIAS_LIM      ^ SS           ^ OFFQ   +----| ldo_limit     |<-+ VOUT
+      |   |  +---------------------|--------------|-------------| sense cascode |
+      |   |                        |              |             | fold, LIM     |
+      |   |  IBIAS_TSD   +---------+--------------+-+           +---------------+
+      |   +------------->| ldo_thermal              |
+      |    BIAS_OK ----->| PNP sensor, hysteresis   |   OFFQ to ldo_switches too
+      |                  | hold, soft-start ramp    |<-- OFF
+      |                  +--------------------------+
+      |                                    +------------------------+   +-------------+
+      |                                    | ldo_switches           |<--| ldo_divider |
+      |                                    | TAP to FB (normal)     |TAP| R1 = R2     |
+      |                                    | VOUT to FB (offset)    |   +-------------+
+      |                                    | VIN to GATE (OFFQ)     |
+      |                                    +-----------+------------+
+      |                                            TIE | OFF
+      |  BIAS_OK      +----------------------------+   |
+      +-------------->| vismil_ctrl (SystemVerilog)|---+
    tclk tsel tdi ---->| keyed shift-in, mode reg.  |
    trst_n ----------->|                            |
                       +----------------------------+
@@ -48,13 +57,20 @@ controller enters either mode only after a 24-bit frame with the right key.
 
 | Block | File | Ports |
 |---|---|---|
-| ldo_bias | circuits/ldo_bias.spice | VIN VSS IBIAS BIAS_OK |
-| ldo_core | circuits/ldo_core.spice | VIN VSS VREF FB GATE IBIAS OFF CCW |
-| ldo_pass | circuits/ldo_pass.spice | VIN GATE VOUT |
+| ldo_bias | circuits/ldo_bias.spice | VIN VSS IBIAS IBIAS_LIM IBIAS_TSD BIAS_OK |
+| ldo_core | circuits/ldo_core.spice | VIN VSS VREF FB GATE IBIAS OFF CCW LIM SS |
+| ldo_pass | circuits/ldo_pass.spice | VIN GATE VOUT ISNS |
 | ldo_divider | circuits/ldo_divider.spice | VOUT TAP VSS |
 | ldo_switches | circuits/ldo_switches.spice | VIN VSS TAP FB VOUT GATE TIE OFF |
+| ldo_limit | circuits/ldo_limit.spice | VIN VSS VOUT ISNS VREF IBIAS_LIM LIM |
+| ldo_thermal | circuits/ldo_thermal.spice | VIN VSS VREF IBIAS_TSD OFF BIAS_OK OFFQ SS |
 | vismil (top) | circuits/vismil.spice | VIN VSS VREF VOUT TIE OFF BIAS_OK TRST_N |
 | vismil_ctrl | rtl/vismil_ctrl.sv | tclk trst_n tsel tdi bias_ok tie off |
+
+In vismil the OFF input of ldo_core and ldo_switches is OFFQ, which ldo_thermal
+raises while OFF is high, while the die is over temperature, and until BIAS_OK
+rises at power-up. The soft-start ramp SS restarts from 0 V whenever OFFQ
+falls.
 
 ## Modes
 
