@@ -28,11 +28,11 @@ set num_threads=1
 option itl2=1000 gminfactor=1e8
 save v(vin) v(vout) v(xdut.offq)
 
-* The sweeps stop at 160 C, since the kit's pfet_01v8_lvt at w=0.42 l=15 (the bias
-* start-up pull-up) loses its drain current just above that and no operating point exists.
+* The sweeps stop at 159.5 C, since the kit's pfet_01v8_lvt at w=0.42 l=15 (the bias
+* start-up pull-up) loses its drain current near 160 C (earlier on ss) and no operating point exists.
 * A false trip on the way up, or a false release on the way down, is always followed by
 * the true one, so the last crossing of each sweep is taken.
-dc temp 85 160 0.25
+dc temp 85 159.5 0.25
 let offq_rel = v(xdut.offq) / v(vin)
 meas dc trip_c when offq_rel=0.5 rise=last
 meas dc offq_85_v find v(xdut.offq) at=85
@@ -42,7 +42,7 @@ echo "offq_85_v = $&offq_85_v"
 echo "vout_85_v = $&vout_85_v"
 set trip = $&trip_c
 
-dc temp 160 85 -0.25
+dc temp 159.5 85 -0.25
 let offq_rel = v(xdut.offq) / v(vin)
 meas dc release_c when offq_rel=0.5 fall=last
 meas dc offq_back_v find v(xdut.offq) at=85
