@@ -24,16 +24,17 @@ rload vout 0 1.2k
 .control
 set num_threads=1
 save v(vin) v(vout) v(xdut.offq) v(xdut.gate) v(xdut.ccw) v(xdut.xthermal.hot)
-tran 1u 2m
+tran 1u 1.5m
 
-let offq_rel = v(xdut.offq) / v(vin)
-meas tran vout_v find v(vout) at=2m
-meas tran offq_v find v(xdut.offq) at=2m
-meas tran gate_v find v(xdut.gate) at=2m
+* The pass device is off once GATE sits at VIN. VOUT then decays with the load, down to where
+* the pass device's leakage at this temperature meets the load current.
+let gate_drive = v(vin) - v(xdut.gate)
+meas tran gate_drive_end find gate_drive at=1.5m
+let gate_drive_mv = 1000 * gate_drive_end
+meas tran vout_v find v(vout) at=1.5m
 meas tran ccw_min_v min v(xdut.ccw)
+echo "gate_drive_mv = $&gate_drive_mv"
 echo "vout_v = $&vout_v"
-echo "offq_v = $&offq_v"
-echo "gate_v = $&gate_v"
 echo "ccw_min_v = $&ccw_min_v"
 .endc
 .end

@@ -29,11 +29,13 @@ xntsd IBIAS_TSD nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=
 * start-up
 * The pull-up is four l=15 devices in series. One long device would fall in the
 * kit's l=8 to 20 um bin at w=0.42, whose pclm goes negative on the ss corners and
-* stops the simulation. lvt devices hold start high from a VIN of about 0.5 V up.
-xsup1 start VSS pullup1 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsup2 pullup1 VSS pullup2 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsup3 pullup2 VSS pullup3 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsup4 pullup3 VSS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* stops the simulation. They are standard-threshold devices, because the lvt model at
+* these lengths loses its current above 160 C and no operating point of the IP exists
+* there, where the thermal shutdown must be shown. start rises from a VIN of about 0.9 V.
+xsup1 start VSS pullup1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsup2 pullup1 VSS pullup2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsup3 pullup2 VSS pullup3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsup4 pullup3 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsuna start nbias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xsunb start nbias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xsu pbias start VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -6,12 +6,13 @@
 xpb IBIAS_TSD IBIAS_TSD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias copies
-* l=2 as the diode, so the copies track it. The PNP, the threshold and the tail get 1 uA,
-* the comparator's second stage half of that.
+* l=2 as the diode, so the copies track it. The PNP and the threshold get 1 uA, the
+* comparator's tail half of that and its second stage a quarter, which keeps the block
+* within 6 uA on ff_hot.
 xpe vbe IBIAS_TSD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpr ptat IBIAS_TSD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt tail IBIAS_TSD VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpl hot IBIAS_TSD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt tail IBIAS_TSD VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpl hot IBIAS_TSD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sensor, base-emitter voltage at 1 uA, about -2 mV per C
 xq VSS VSS vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
