@@ -1,0 +1,136 @@
+Vismil limit loop bench: limit loop margin by double injection at LIM
+.include circuits/vismil.spice
+
+.param esr=0
+.param rload=20
+.csparam rload_value={rload}
+
+* the seven blocks and wire loads as in vismil, LIM split for the injection
+* (vismil's trst_n pull-down is left out, since no controller is here)
+xbias vin 0 ibias ibias_lim ibias_tsd bias_ok ldo_bias
+xcore vin 0 vref fb gate ibias offq ccw lim_core ss ldo_core
+xwell 0 ccw ldo_core_well
+xpass vin gate vout isns ldo_pass
+xdivider vout tap 0 ldo_divider
+xswitches vin 0 tap fb vout gate tie offq ldo_switches
+xlimit vin 0 vout isns vref ibias_lim lim_drive ldo_limit
+xthermal vin 0 vref ibias_tsd off bias_ok offq ss ldo_thermal
+cw_gate gate 0 30f
+cw_fb fb 0 10f
+cw_tap tap 0 10f
+cw_ibias ibias 0 10f
+cw_vout vout 0 50f
+cw_isns isns 0 20f
+cw_lim lim_drive 0 10f
+cw_ss ss 0 10f
+cw_offq offq 0 20f
+cw_ibias_lim ibias_lim 0 10f
+cw_ibias_tsd ibias_tsd 0 10f
+
+* injection: series voltage source, then a current into the limiter's side
+vinj lim_core lim_drive dc 0 ac 1
+iinj 0 lim_drive dc 0 ac 0
+
+* supplies and reference
+vsup vsup 0 {vdd}
+rsup vsup vin 50m
+vref_src vref_s 0 0.6
+rref vref_s vref 1k
+
+* control pins held low, normal mode
+vtie tie_d 0 0
+rtie tie_d tie 5k
+voff off_d 0 0
+roff off_d off 5k
+
+* load
+* A resistor of about 1.1 V over the limit current: the regulator would need more
+* than the limit to reach 1.2 V, so it sits on the limit near 1.1 V.
+cout vout nesr 1u
+* a zero-ohm resistor is not allowed, so ESR 0 becomes 1 uohm
+resr nesr 0 {max(esr, 1u)}
+rl vout 0 {rload}
+
+.control
+set num_threads=1
+
+* operating point first, so both injections start from it
+op
+let vout_v = v(vout)
+let iout_ma = 1000 * v(vout) / rload_value
+let gate_v = v(gate)
+let lim_v = v(lim_core)
+let compare_v = v(xlimit.compare)
+echo "vout_v = $&vout_v"
+echo "iout_ma = $&iout_ma"
+echo "gate_v = $&gate_v"
+echo "lim_v = $&lim_v"
+echo "compare_v = $&compare_v"
+
+save v(lim_core) v(lim_drive) vinj#branch
+
+* voltage injection
+ac dec 20 0.1 1g
+let tv = -v(lim_drive) / v(lim_core)
+
+* current injection
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 0.1 1g
+let ib = -vinj#branch
+let ia = 1 - ib
+let ti = ia / ib
+let tv = ac1.tv
+let t = (tv * ti - 1) / (tv + ti + 2)
+
+* every crossing of unity gain, worst margin kept
+let mag = mag(t)
+let phase = cph(t) * 180 / pi
+let phase = phase - 360 * floor((phase[0] + 180) / 360)
+let freq = frequency
+let npts = length(mag)
+let ncross = 0
+let pm = 1000
+let fc = 0
+let pm_above = 1000
+let k = 1
+while k < npts
+  let m0 = mag[k-1]
+  let m1 = mag[k]
+  if m1 >= 1
+    let pm_above = min(pm_above, 180 + phase[k])
+  end
+  if (m0 - 1) * (m1 - 1) <= 0
+    if m0 ne m1
+      let a = (m0 - 1) / (m0 - m1)
+      let ph = phase[k-1] + a * (phase[k] - phase[k-1])
+      let fx = real(freq[k-1]) * (real(freq[k]) / real(freq[k-1])) ^ a
+      let margin = 180 + ph
+      let ncross = ncross + 1
+      if margin < pm
+        let pm = margin
+        let fc = fx
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* no crossing: report the least margin where the loop gain is above one
+if ncross = 0
+  let pm = pm_above
+  let fc = 0
+end
+
+* a loop gain that never reaches one, or no data at all, gives no figure
+if pm < 1000
+  let pm_deg = pm
+end
+let fc_khz = fc / 1000
+let dc_gain_db = db(mag[0])
+echo "pm_deg = $&pm_deg"
+echo "fc_khz = $&fc_khz"
+echo "crossings = $&ncross"
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+.end
