@@ -2,7 +2,7 @@ Vismil limit loop bench: limit loop margin by double injection at LIM
 .include circuits/vismil.spice
 
 .param esr=0
-.param rload=20
+.param rload=18
 .csparam rload_value={rload}
 
 * the seven blocks and wire loads as in vismil, LIM split for the injection
@@ -44,8 +44,8 @@ voff off_d 0 0
 roff off_d off 5k
 
 * load
-* A resistor of about 1.1 V over the limit current: the regulator would need more
-* than the limit to reach 1.2 V, so it sits on the limit near 1.1 V.
+* 18 ohm asks more than the limit at every corner, so the regulator sits on it at 0.9 V
+* to 1.1 V with stage 1 saturated. At 20 ohm ff_cold still regulates at 1.196 V.
 cout vout nesr 1u
 * a zero-ohm resistor is not allowed, so ESR 0 becomes 1 uohm
 resr nesr 0 {max(esr, 1u)}

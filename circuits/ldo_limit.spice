@@ -80,7 +80,12 @@ xnfb fold_out fold_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.2
 xpfc VIN fold_out VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * fold current, (2 VREF - VOUT) over 1.2 Mohm, none above VOUT = 2 VREF
-xnfs fold_diode fold_out VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnfs fold_diode fold_out fold_clamp VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fold clamp at about the bias copy's 0.25 uA
+* Unclamped, a VOUT below ground folds the threshold to nothing, and with a constant-current
+* load the operating point then finds the pass device off and VOUT at -2 V.
+xnfl fold_clamp bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfd fold_diode fold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpff1 fold fold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpff2 fold fold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,7 +122,10 @@ xpfk threshold fold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.2
 
 * comparison node, the limit loop's dominant pole
 * It rests at VIN and falls once the sensed current exceeds the threshold.
-xncc VSS compare VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* The capacitor goes to VIN, in accumulation with its well on the node, so the LIM driver's
+* VSG ignores VIN. Tied to VSS, the pass current's ripple on VIN closed a second path
+* round the core's X and GATE peak near 7 MHz.
+xpcmp compare VIN compare compare sky130_fd_pr__pfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * LIM drive, mirrored 1:1 into the core's NMOS on X
 xpl LIM compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
