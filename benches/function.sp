@@ -15,7 +15,10 @@ rref vref_s vref 1k
 * load, switched on once VIN is up
 cout vout nesr 1u
 resr nesr 0 {esr}
-iload vout 0 pwl(0 0 30u 0 40u {iload})
+* electronic load, its full current from 0.1 V up, so that it never drives VOUT below
+* ground while the force-off path holds the pass device off
+vload load 0 pwl(0 0 30u 0 40u {iload})
+bload vout 0 i = v(load) * min(1, max(0, v(vout) / 0.1))
 
 * tester
 * tclk runs at 1 MHz from 85 us. trst_n, tsel and tdi change on its falling edges, and

@@ -25,7 +25,10 @@ resr nesr 0 {max(esr, 1u)}
 
 * load step at 5 us
 * The transient starts from the operating point at 100 uA, so no settling time is needed.
-iload vout 0 pwl(0 {ilight} 5u {ilight} 6u {iheavy})
+* electronic load, its full current from 0.1 V up, so that it never drives VOUT below
+* ground while the force-off path holds the pass device off
+vload load 0 pwl(0 {ilight} 5u {ilight} 6u {iheavy})
+bload vout 0 i = v(load) * min(1, max(0, v(vout) / 0.1))
 
 .control
 set num_threads=1

@@ -48,7 +48,9 @@ roff off_d off 5k
 cout vout nesr {cout}
 * a zero-ohm resistor is not allowed, so ESR 0 becomes 1 uohm
 resr nesr 0 {max(esr, 1u)}
-iload vout 0 {iload}
+* electronic load, its full current from 0.1 V up, so that it never drives VOUT below
+* ground while the force-off path holds the pass device off
+bload vout 0 i = {iload} * min(1, max(0, v(vout) / 0.1))
 
 .control
 set num_threads=1

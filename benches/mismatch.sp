@@ -20,7 +20,9 @@ roff off_d off 5k
 * load
 cout vout nesr 1u
 resr nesr 0 1m
-iload vout 0 {iload}
+* electronic load, its full current from 0.1 V up, so that it never drives VOUT below
+* ground while the force-off path holds the pass device off
+bload vout 0 i = {iload} * min(1, max(0, v(vout) / 0.1))
 
 .control
 set num_threads=1

@@ -50,15 +50,17 @@ voff_l l_off_d 0 0
 roff_l l_off_d l_off 5k
 
 * loads: 12 kohm after the long hold, iload on the others
+* The electronic loads draw their full current from 0.1 V up, so they never drive VOUT
+* below ground while the pass device is off.
 cout_q q_vout q_esr 1u
 resr_q q_esr 0 1m
 rload_q q_vout 0 12k
 cout_o o_vout o_esr 1u
 resr_o o_esr 0 1m
-iload_o o_vout 0 {iload}
+bload_o o_vout 0 i = {iload} * min(1, max(0, v(o_vout) / 0.1))
 cout_r r_vout r_esr 1u
 resr_r r_esr 0 1m
-iload_r r_vout 0 {iload}
+bload_r r_vout 0 i = {iload} * min(1, max(0, v(r_vout) / 0.1))
 
 * the limit at this corner: VOUT held at 1.1 V
 vhold l_hold 0 1.1

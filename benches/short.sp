@@ -21,7 +21,9 @@ roff off_d off 5k
 * output capacitor; a zero-ohm resistor is not allowed, so ESR 0 becomes 1 uohm
 cout vout nesr 1u
 resr nesr 0 {max(esr, 1u)}
-iload vout 0 {iload}
+* electronic load, its full current from 0.1 V up, so that it never drives VOUT below
+* ground while the force-off path holds the pass device off
+bload vout 0 i = {iload} * min(1, max(0, v(vout) / 0.1))
 
 * short from 300 us to 500 us, with 100 ns edges on the switch's drive
 * The operating point can fail and leave VOUT unsettled, so the short waits 300 us.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot VOUT against VIN through dropout from the dropout bench's sweeps.
+"""Plot VOUT against VIN through dropout from the dropout bench's VIN ramps.
 
 usage: plot_dropout.py OUTPUT.png RUN.txt DROPOUT_OUT CORNER[,CORNER...]
 
@@ -27,10 +27,12 @@ def read_sweeps(out, corners):
         run = plot_run.pick(runs, corner)
         data = run.table("dropout.txt", 4)
 
-        # wrdata writes the swept source and each vector: vsup vin vsup vout
+        # wrdata writes time and each vector: time vin time vout
         vin, vout = data[:, 1], data[:, 3]
-        if np.any(np.diff(data[:, 0]) >= 0):
-            raise InputError(f"the sweep in {run.folder / 'dropout.txt'} does not fall")
+        if np.any(np.diff(data[:, 0]) <= 0) or not np.array_equal(data[:, 0], data[:, 2]):
+            raise InputError(f"the time columns of {run.folder / 'dropout.txt'} disagree or do not rise")
+        if np.any(np.diff(vin) > 1e-6) or vin[-1] >= vin[0]:
+            raise InputError(f"VIN in {run.folder / 'dropout.txt'} does not fall")
         vin_drop = run.figure("vin_drop")
         dropout_mv = run.figure("dropout_mv")
         if not vin.min() <= vin_drop <= vin.max():

@@ -14,14 +14,17 @@ voff off_d 0 0
 roff off_d off 5k
 
 cout vout 0 1u
-iload vout 0 100u
+* electronic load, its full current from 0.1 V up, so that it never drives VOUT below
+* ground while the force-off path holds the pass device off
+vload load 0 100u
+bload vout 0 i = v(load) * min(1, max(0, v(vout) / 0.1))
 
 .control
 set num_threads=1
 op
-alter iload dc = 1m
+alter vload dc = 1m
 op
-alter iload dc = 20m
+alter vload dc = 20m
 op
 
 * each op is its own plot

@@ -127,18 +127,22 @@ def test_phase_margin(root, stamp):
 
 def test_dropout(root, stamp):
     output = root / "dropout.png"
-    vsup = np.linspace(1.8, 1.0, 401)
-    vin = vsup - 0.001
+    time = np.linspace(0, 4e-3, 401)
+    vin = np.linspace(1.8, 1.0, 401) - 0.001
     vout = np.minimum(1.197, vin - 0.1)
-    table = np.column_stack([vsup, vin, vsup, vout])
+    table = np.column_stack([time, vin, time, vout])
     out = root / "dropout"
     for corner, dropout in (("tt", 140.0), ("ss_cold", 180.0)):
         write_run(out, "dropout", corner, corner, {"iload": "20m"},
                   {"vin_drop": 1.3, "dropout_mv": dropout}, {"dropout.txt": table})
     code, text, error = run_script("plot_dropout.py", output, stamp, out, "tt,ss_cold")
     check(code == 0 and "largest 180.0 mV at ss_cold" in text, f"dropout: {text.strip() or error.strip()}")
-    (out / "spec" / "dropout" / "tt" / "dropout.txt").write_text("1.8 1.799 1.8\nnot numbers\n")
-    expect_failure("dropout with a garbled sweep", "plot_dropout.py", output, stamp, out, "tt,ss_cold")
+    rising = np.column_stack([time, vin[::-1], time, vout[::-1]])
+    (out / "spec" / "dropout" / "tt" / "dropout.txt").write_text(
+        "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rising) + "\n")
+    expect_failure("dropout with VIN rising", "plot_dropout.py", output, stamp, out, "tt,ss_cold")
+    (out / "spec" / "dropout" / "tt" / "dropout.txt").write_text("0 1.799 0\nnot numbers\n")
+    expect_failure("dropout with a garbled ramp", "plot_dropout.py", output, stamp, out, "tt,ss_cold")
 
 
 def fold_table(limit_ma, fold_ma, rows=121):
