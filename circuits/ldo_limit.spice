@@ -122,19 +122,14 @@ xpfk threshold fold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.2
 
 * comparison node, the limit loop's dominant pole
 * It rests at VIN and falls once the sensed current exceeds the threshold.
-* The capacitor goes to VIN, in accumulation with its well on the node, so the LIM driver's
-* VSG ignores VIN. Tied to VSS, the pass current's ripple on VIN closed a second path
-* round the core's X and GATE peak near 7 MHz.
-xpcmp compare VIN compare compare sky130_fd_pr__pfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-
-* second pole near 1 MHz, both ends referred to VIN like the comparison node
-* With VOUT shorted the pass device's gain rises, and without it the loop rang at about 4 MHz
-* on the core's X and GATE peak at -40 C.
-xrd compare compare_filtered VSS sky130_fd_pr__res_high_po w=0.35 l=120
-xpdc compare_filtered VIN compare_filtered compare_filtered sky130_fd_pr__pfet_01v8 w=16 l=10 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* The capacitor goes to VIN, so the LIM driver's VSG ignores VIN. Tied to VSS, the pass
+* current's ripple on VIN closed a second path round the core's X and GATE peak near 7 MHz.
+* lvt, so the 0.6 V of VSG while limiting keeps it in inversion. With its well on the node
+* instead, the operating point of the loop bench failed at every corner.
+xpcmp VIN compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=60 l=8 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * LIM drive, mirrored 1:1 into the core's NMOS on X
-xpl LIM compare_filtered VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpl LIM compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnl LIM LIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ldo_limit
