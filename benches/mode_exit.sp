@@ -109,9 +109,9 @@ echo "limit_ma = $&limit_ma"
 echo "quiescent_exit_ma = $&quiescent_exit_ma"
 echo "offset_exit_ma = $&offset_exit_ma"
 echo "late_vref_ma = $&late_vref_ma"
-echo "peak_ratio = $&peak_ratio_quiescent"
-echo "peak_ratio = $&peak_ratio_offset"
-echo "peak_ratio = $&peak_ratio_late"
+echo "quiescent_exit_ratio = $&peak_ratio_quiescent"
+echo "offset_exit_ratio = $&peak_ratio_offset"
+echo "late_vref_ratio = $&peak_ratio_late"
 echo "vout_held_v = $&q_vout_held"
 echo "vout_held_v = $&o_vout_held"
 echo "ccw_min_v = $&q_ccw_min"
