@@ -54,6 +54,10 @@ rl vout 0 {rload}
 .control
 set num_threads=1
 
+* A failed operating point must stop this deck. The small-signal analyses read wrong
+* margins from ngspice's transient fallback, although its node voltages are right.
+optran 1 1 1 0 0 0
+
 * operating point first, so both injections start from it
 op
 let vout_v = v(vout)

@@ -55,6 +55,10 @@ bload vout 0 i = {iload} * min(1, max(0, v(vout) / 0.1))
 .control
 set num_threads=1
 
+* A failed operating point must stop this deck. The small-signal analyses read wrong
+* margins from ngspice's transient fallback, although its node voltages are right.
+optran 1 1 1 0 0 0
+
 * operating point first, so both injections start from it
 op
 let vout_v = v(vout)

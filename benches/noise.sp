@@ -25,6 +25,10 @@ bload vout 0 i = {iload} * min(1, max(0, v(vout) / 0.1))
 
 .control
 set num_threads=1
+
+* A failed operating point must stop this deck. The small-signal analyses read wrong
+* margins from ngspice's transient fallback, although its node voltages are right.
+optran 1 1 1 0 0 0
 noise v(vout) vref_src dec 20 10 100k
 setplot noise2
 let vn_uvrms = 1e6 * onoise_total

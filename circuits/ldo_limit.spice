@@ -126,7 +126,8 @@ xpfk threshold fold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.2
 * current's ripple on VIN closed a second path round the core's X and GATE peak near 7 MHz.
 * lvt, so the 0.6 V of VSG while limiting keeps it in inversion. With its well on the node
 * instead, the operating point of the loop bench failed at every corner.
-xpcmp VIN compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=60 l=8 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* l=2, since the kit's lvt model at longer lengths loses its current above 160 C
+xpcmp VIN compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=37.7 pd=251 ps=273.5
 
 * LIM drive, mirrored 1:1 into the core's NMOS on X
 xpl LIM compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

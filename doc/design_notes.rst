@@ -472,3 +472,141 @@ No integrated noise after two operating points. With two ``op`` runs ahead of
 ``noise``, the spectrum lands in plot noise2 and the totals in noise3, so a
 fixed ``setplot noise2`` found no ``inoise_total``. The deck now reads the
 totals from the current plot, right after ``noise``.
+
+Protection and power-up
+-----------------------
+
+The current limit (ldo_limit) and the thermal shutdown (ldo_thermal) went in
+as schematic leaves beside the drawn core, with the power-up hold and the
+soft start. ldo_thermal raises OFFQ while OFF is high, while the die is hot
+and until BIAS_OK rises, and OFFQ drives the force-off path that quiescent
+test used alone before. The soft-start ramp SS restarts from 0 V whenever
+OFFQ falls. Figures below are from single benches at one corner unless a
+run is named.
+
+Soft start three times too fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ramp, a 1:48 copy of the 1 uA bias into 10 pF, took VOUT to 1.17 V
+in 37 us on ss_cold instead of about 0.3 ms. At w=0.42 um the charge PMOS has
+a lower threshold than its W/L against the bias diode suggests and carried
+about 70 nA (block deck with SS held at 0.3 V). Four w=0.42 um, l=5 um devices
+in series now give 26 nA to 45 nA over the five corners, into 16 pF to 18 pF.
+
+Soft start lost on a fast VIN ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ramp capacitor returned to VIN, the 10 us ramp at tt still reached
+1.17 V in 17 us. The hold releases about 7 us into the ramp, and the rest of
+VIN's rise coupled straight onto SS, so the loop started from half of VREF.
+The capacitor is now an accumulation-mode PMOS with its well on VSS, as Cc
+is. It holds 15 pF to 18.5 pF from 0.1 V to 0.7 V (C-V bench). VOUT now
+reaches 1.17 V 264 us after the 10 us ramp at tt and 288 us on ss_cold, and
+the ss_cold peak at 100 uA is 1.1998 V on both ramps, against 1.2225 V and
+1.2325 V before.
+
+Operating points that fail, and a fallback that lies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the hold in, the loop bench's operating point failed gmin and source
+stepping, and ngspice fell back to its transient operating point. That
+fallback stops after 10 us by default, in the middle of the power-up, and
+gave VOUT 0.917 V at tt. Run for 3 ms it settles every node to microvolts,
+yet the AC analysis that follows reads 56 degrees of margin where the same
+deck solved by gmin stepping reads 70 degrees (ss_cold, 100 uA). The
+configurations therefore turn the fallback off, so that a failed operating
+point stops the run instead of passing on a wrong point.
+
+Two causes were found. Newton started with BIAS_OK low, so the hold had the
+pass device off, and ldo_bias now gives BIAS_OK a starting guess at VIN
+(``.nodeset``). And every bench loaded VOUT with an ideal current source,
+which on Newton's path with the pass device held off pulled VOUT far below
+ground (-2.3 V in one loop run). The benches now use an electronic load that
+draws its full current from 0.1 V up and nothing at 0 V. Above 0.1 V it is
+the same source at DC and in AC, and the loop at 20 mA on ff_cold reads
+83.2 degrees either way.
+
+DC sweeps that cannot follow the IP
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dropout and limit benches swept VIN and the forced VOUT by ``dc``. With
+both new blocks in, the sweeps stopped part way (dropout at VIN 1.405 V on
+ff_cold, with OFFQ low and BIAS_OK high) or hung, although each point solves
+alone, and with either block replaced by ideal terminations the sweep ran.
+Both benches now ramp their source slowly in a transient: VIN at 0.2 V/ms for
+dropout, with the output capacitor's current measured apart, and the forced
+VOUT at 0.6 V/ms for the limit. Dropout reads 113.9 mV to 178.3 mV over the
+five corners, against 117 mV to 181 mV before.
+
+Thermal trip from a DC sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first thermal bench swept temperature by ``dc`` up and down and read the
+last crossing of OFFQ. Inside the hysteresis band both states exist, and
+Newton jumped between them from one point to the next, so the trip moved by
+up to 8 C with the step and the solver's settings (ss_hot at 1.6 V read
+157 C, 149 C and 159 C). The bench now runs 50 us transients from each
+state, set by ``.ic`` on the comparator, at temperatures bisected nine
+times between 85 C and 175 C. 200 us transients give the same figures.
+
+No operating point above 160 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's pfet_01v8_lvt model loses its current above 160 C at lengths of
+3 um and more when fully on (a w=0.42 um, l=15 um device falls from 0.48 uA to
+0.07 uA between 160 C and 161 C at tt), so no operating point of the IP
+existed at 175 C. The only such device was the bias start-up pull-up, which
+now uses standard-threshold devices of the same size. Their model holds to
+180 C, and start rises from a VIN of about 0.9 V.
+
+Thermal block over its budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first comparator drew 1.5 uA, and the block 6.54 uA on ff_hot against
+6 uA. Its tail and second stage are now half and a quarter of the 1 uA
+copies, and the block draws 4.05 uA to 5.77 uA (restart bench).
+
+Limit loop unstable below 1 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The limit bench's slow ramp of VOUT showed what the DC sweep had hidden:
+below about 0.77 V at tt and 1.0 V on ff_cold the pass current swings between
+3 mA and 135 mA. Broken at LIM, the limit loop crosses unity again near 5 MHz
+to 6 MHz, where the core's X and GATE pole pair peaks its gain (-57 degrees
+at tt with VOUT near 1 V, -74 degrees on ss_cold near 0.4 V with 0.3 ohm
+ESR). A comparison capacitor four times larger moved the onset up to 1.18 V
+at tt, because the comparison node and the stage-2 Miller capacitor are two
+integrators in one loop. A 0.8 MHz filter on the LIM mirror's gate broke
+the limit loop bench's operating point. The rows that need a stable limit
+loop are open. The next step is a zero in the comparison node, or a resistive
+node with the Miller stage as the only integrator.
+
+Slow catch on a short
+~~~~~~~~~~~~~~~~~~~~~
+
+The comparison node rests at VIN and must slew down before LIM acts, so a
+0.1 ohm short draws 97 mA (ss_cold) to 236 mA (ff_hot) from VIN before the
+current settles at 27 mA to 50 mA, and leaving offset test or a late VREF
+draws 1.15 to 2.7 times the limit. Leaving quiescent test stays within 0.5
+times, since the soft start restarts there.
+
+Limit design notes
+~~~~~~~~~~~~~~~~~~
+
+The PMOS bias copies in ldo_limit are built from w=1 um fingers, because a
+w=4 um and a w=1 um device sit in different model bins and copied 2:1 wrong.
+A long pfet_01v8 needs about 1 V of VSG, so the LIM driver is an lvt device.
+A pull-down offset held ISNS 11 mV off VOUT and moved the limit by 10%, and a
+matching stack on the amplifier's other side brings it within 0.5 mV. The
+240:1 copy of the sensed current is cascoded, since its drain followed VIN
+and DIBL moved the ratio by about 10% from 1.6 V to 1.8 V. With VOUT below
+ground the fold wiped out the threshold, so the fold is clamped at about
+0.25 uA. The comparison capacitor goes to VIN, because to VSS the pass
+current's ripple on VIN closed a second path near 7 MHz.
+
+The limit at VOUT 1.1 V spreads from 45.8 mA to 76.8 mA over the crossings
+(sf at 85 C and 1.98 V with passives high, fs at -40 C and 1.6 V with passives
+low), just outside 45 mA to 75 mA. The kit's model has the single w=1 um sense
+finger track the 1000-finger pass device only within -13% to +14%, where a
+w=2 um, nf=2 device tracks within 7% and w=10 um, nf=10 within 1.5%. A wider
+sense device, with the limit's mirror rescaled, is the mend.
