@@ -77,9 +77,10 @@ pending:
 	@cat signoff/pending
 
 # signoff tags mixed netlists as schematic, so we read which core each run simulated
+# (the thermal bench simulates the bias and thermal blocks alone, with no core)
 netlists:
 	@files=$$(find build/signoff/vismil/spec build/signoff/crossings/spec -name cells.spice 2>/dev/null \
-		| xargs -r grep -l '^\.subckt'); \
+		| xargs -r grep -l '^\.subckt ldo_core '); \
 	[ -n "$$files" ] || { echo "netlists: no simulated cells under build/signoff" >&2; exit 1; }; \
 	missing=$$(grep -L '^\* ldo_core, extracted by Magic' $$files); \
 	[ -z "$$missing" ] || { echo "netlists: ldo_core not extracted in" $$missing >&2; exit 1; }; \

@@ -100,10 +100,10 @@ Operating conditions
      -
      - 20
      - mA
-   * - Output capacitor
-     -
+   * - Output capacitor, total
+     - 0.47
      - 1
-     -
+     - 2.2
      - uF
    * - Output capacitor ESR
      - 0
@@ -124,8 +124,8 @@ Operating conditions
 The five corners of the tables below are tt (1.8 V, 27 C), ss_cold and
 ss_hot (ss devices, 1.6 V, -40 C and 85 C, resistors and capacitors high),
 and ff_cold and ff_hot (ff devices, 1.98 V, -40 C and 85 C, resistors and
-capacitors low). Where a figure needs mismatch, 30 samples are run at each
-corner, and 50 at tt for the offset.
+capacitors low). Where a figure needs mismatch, the same 30 mismatch draws
+are run at each of the five corners, and 50 draws at tt for the offset.
 
 Modes
 -----
@@ -250,9 +250,12 @@ Start-up
 .. image:: startup.png
    :alt: VOUT, TIE and OFF as VIN ramps from 0 V in 10 us and in 1 ms
 
-With TRST_N open, VOUT peaks at 1.224 V on the 10 us VIN ramp at 100 uA
-(extracted core and schematic alike) and settles inside the window on both
-ramps. TIE and OFF rise to about 0.24 V early in each ramp, while VIN is
+The force-off path holds the pass device off until BIAS_OK rises, and the
+loop's reference then ramps up over about 0.3 ms (soft start), so VOUT rises
+without overshoot on both VIN ramps. Over the five corners and both loads
+the highest VOUT is 1.202 V (row ``startup_peak``, run G), against 1.2325 V
+on ss_cold with the 1 ms ramp before the hold and the ramp went in. The plot
+above predates them (run P). TIE and OFF rise to about 0.24 V early in each ramp, while VIN is
 still below 0.6 V, and fall back to ground before VOUT starts to rise. They
 stay below 0.1 V after each ramp and through a frame that the open TRST_N
 keeps out.
@@ -276,10 +279,13 @@ Output voltage over mismatch
    :alt: VOUT at 1 mA over the mismatch samples, with the model's distribution
 
 Each dot is one transistor-level mismatch sample at 1 mA, and the band is the
-model's mean plus or minus 3 sigma at the same corner. In run D the 150
-samples lie between 1.1942 V and 1.2058 V. The model's sigma is 2.58 mV to
-2.64 mV against the samples' 2.35 mV to 2.39 mV, inside the 99% interval of
-a 30-sample sigma at every corner (`make spread`).
+model's mean plus or minus 3 sigma at the same corner. In run D the 30
+draws, run at each of the five corners, lie between 1.1942 V and 1.2058 V.
+The model's sigma is 2.58 mV to 2.64 mV against the samples' 2.35 mV to
+2.39 mV, inside the 99% interval of a 30-sample sigma at every corner. The
+draws are the same at every corner, so these five checks rest on one set of
+30 draws, and `make spread` also checks the model's offset sigma against the
+50 draws at tt, which are a set of their own.
 
 Accuracy model
 --------------
@@ -312,10 +318,10 @@ input-referred noise and the divider's thermal noise, referred to VOUT.
      - limit 2 mV
    * - Yield of 1.17 V to 1.23 V at 1 mA
      - 100.00% at every corner
-     - 150 of 150 samples inside
+     - all 30 draws inside at each of the five corners
    * - VOUT sigma at 1 mA
      - 2.58 mV to 2.64 mV
-     - 2.35 mV to 2.39 mV, 30 samples a corner
+     - 2.35 mV to 2.39 mV, the same 30 draws at each corner
    * - Offset sigma at tt
      - 1.104 mV
      - 1.158 mV, 50 samples
@@ -327,6 +333,81 @@ The model and the whole circuit share their blocks, so their DC output
 agrees to microvolts. The model's spread is wider than the samples' at every
 corner. The mean sits more than 10 sigma inside the window at every corner,
 so the model's yield rounds to 100%.
+
+Protection
+----------
+
+Vismil limits its output current with foldback and turns the pass device off
+above about 150 C of die temperature. Both act through the same force-off
+path and soft start as quiescent test. The kit's models have no
+self-heating, so the shutdown reacts to the temperature that a testbench
+sets. Figures are from run G unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 22 36
+
+   * - Parameter
+     - Value
+     - Conditions
+   * - Current limit
+     - 55.2 mA to 60.3 mA
+     - VOUT forced to 1.1 V, five corners
+   * - Settled current into a 0.1 ohm short
+     - 41.7 mA to 50.0 mA (85.7 mA on ss_cold, open)
+     - after 200 us, five corners
+   * - Thermal shutdown, rising temperature
+     - 148.9 C to 159.6 C
+     - VIN 1.6 V and 1.98 V, tt, ss and ff
+   * - Thermal hysteresis
+     - 25.0 C to 26.5 C
+     - VIN 1.6 V and 1.98 V, tt, ss and ff
+   * - VOUT after start-up into 20 mA constant current
+     - 1.1965 V to 1.1972 V
+     - 10 us and 1 ms VIN ramps, five corners
+   * - Peak VIN current leaving quiescent test
+     - 0.24 to 0.49 times the limit
+     - after VOUT has decayed to ground, 12 kohm and 1 uF
+   * - Output capacitance, total
+     - 0.47 uF to 2.2 uF
+     - ESR 0 to 0.3 ohm; least margin 52.8 degrees
+
+The limit is sensed by one more finger of the pass array, whose drain a
+cascode holds at VOUT. The threshold is VREF over a res_high_po resistor,
+and below VOUT of 1.2 V a fold current, (2 VREF - VOUT) over a matched
+resistor, lowers it, so that the current at VOUT 0 V stays above a 20 mA
+load's demand. VREF drives gates only.
+
+.. image:: foldback.png
+   :alt: VOUT against output current with VOUT forced from 1.2 V to 0 V
+
+The foldback curve above comes from run Q. The limit loop is not yet stable
+over the whole fold: below about 0.77 V at tt and 1.0 V on ff_cold the output
+current swings between a few mA and about 135 mA, and broken at LIM the loop
+crosses unity again near 5 MHz with no margin (rows ``limit_loop_margin`` and
+``fold_below_limit``, open). On a short the comparison node must first slew
+from VIN, so the VIN current peaks at 97 mA to 236 mA before it settles, and
+leaving offset test or a VREF 200 us late draws up to 2.7 times the limit
+(open rows). Leaving quiescent test restarts the soft start and stays within
+half the limit.
+
+.. image:: startup_cc.png
+   :alt: VOUT as VIN ramps from 0 V into a 20 mA constant-current load
+
+The thermal sensor is the base-emitter voltage of the kit's vertical PNP at a
+copy of the bias current, against the same bias current in units of the bias
+resistor, so the sheet resistance cancels. A comparator whose tripped state
+un-shorts three more units sets the hysteresis. At 175 C from the cool state
+the pass gate reaches VIN (tt and ff_hot), and VOUT then rests where the off
+pass device's leakage meets the load, 0.39 V at tt and 0.55 V on ff_hot with
+1 mA (thermal_shutdown bench). The ss_hot run at 175 C finds no operating
+point (open row). Released at 85 C from the tripped state, VOUT returns to
+1.1996 V to 1.1997 V with a peak VIN current of 20.7 mA to 21.7 mA.
+
+A VIN step from 1.98 V to 1.6 V in 1 us at 10 mA dips VOUT by 21.8 mV to
+26.5 mV, to 1.171 V on ss_cold, and the step back overshoots by 7.5 mV to
+8.1 mV (line_step bench at commit 8d135e8, five corners). In dropout at
+20 mA the ground current is 112 uA to 199 uA (dropout bench, run G).
 
 Test controller
 ---------------
@@ -369,13 +450,16 @@ to VIN.
 Not in this datasheet
 ---------------------
 
-- Current limit and thermal shutdown are later work. Vismil has no
-  protection against a short at VOUT.
+- The limit loop oscillates over part of the fold and is slow to catch a
+  short (Protection). The limit at VOUT 1.1 V reaches 45.8 mA and 76.8 mA
+  at two crossings (limit bench's DC sweep before it became a ramp), just
+  outside 45 mA to 75 mA, because the single sense finger tracks the pass
+  array only within -13% to +14% in the kit's model.
 - The bias, pass device, divider and switches are not drawn. Their figures
   carry estimated wire loads, and the extraction of ldo_core holds
   capacitance only, not wire resistance.
-- Supply rejection is a curve only, with no limit behind it, and no line
-  transient is simulated.
+- Supply rejection is a curve only, with no limit behind it. The line
+  transient is given from a run but gates nothing.
 - The load step is plotted at tt with ESR 0 only. The undershoot row covers
   every corner at both ESR values.
 - The controller's fast corner is timed at 1.95 V, the highest supply of the

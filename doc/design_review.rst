@@ -155,7 +155,8 @@ documents and the runs disagreed.
      - trips a tester's supply clamp
      - The current limit bounds every exit, and the soft start restarts
        whenever the force-off path releases.
-     - row ``mode_exit_current`` (bench ``mode_exit``)
+     - rows ``quiescent_exit_current``, ``offset_exit_current`` and
+       ``late_vref_current`` (bench ``mode_exit``); the last two are open
    * - Start-up at 100 uA on ss_cold with a 1 ms VIN ramp peaked at
        1.2325 V, because the pass device was fully on before BIAS_OK rose.
        On a 10 us ramp at cold the loop left saturation too late.
@@ -212,13 +213,14 @@ by hand and from the kit's model files.
      - The limiter pulls node X down through LIM, where only the 6 uA of
        stage 1 opposes it.
      - rows ``limit_current`` and ``fold_current`` at every corner;
-       ``make crossings``
+       ``make crossings``; fault ``limit_threshold_doubled``
    * - A limit loop closed at GATE crosses near 0.5 GHz with negative
        margin, and the main loop bench cannot see it.
      - oscillation while limiting
      - The comparison node is the limit loop's dominant pole, and the loop
        acts on X.
-     - row ``limit_loop_margin``; GATE ripple in the short bench
+     - rows ``limit_loop_margin`` and ``short_gate_ripple``, both open: the
+       loop still crosses unity near 5 MHz through the core's X and GATE pair
    * - A threshold of an NMOS VGS over a resistor spreads 1.67 times, and
        a fold tied to IBIAS moves with temperature, so start-up into a 20 mA
        constant-current load stalled on ss_hot.
@@ -239,7 +241,8 @@ by hand and from the kit's model files.
      - DC sweeps of temperature up and down, and transients at 175 C from
        the 85 C state and at 85 C from the 175 C state.
      - rows ``thermal_trip``, ``thermal_hysteresis``,
-       ``thermal_shutdown_off`` and ``thermal_restart``
+       ``thermal_shutdown_off`` and ``thermal_restart``; fault
+       ``thermal_hysteresis_open``
    * - A threshold of VREF over a 240 kohm resistor draws 2.5 uA from VREF,
        which arrives through 1 kohm, so VOUT moves by 5 mV.
      - shifts the main figure

@@ -35,12 +35,14 @@ def read_sweeps(out, corners):
         data = run.table("limit.txt", 4)
 
         # wrdata writes the swept source and each vector: vforce vout vforce ipass
-        if np.any(np.diff(data[:, 0]) >= 0):
+        # the source may hold its first level for a while, so it must only never rise
+        if np.any(np.diff(data[:, 0]) > 0) or data[-1, 0] >= data[0, 0]:
             raise InputError(f"the sweep in {path} does not fall")
         if not np.array_equal(data[:, 0], data[:, 2]):
             raise InputError(f"the two sweep columns of {path} disagree")
         vout, current = data[:, 1], 1e3 * data[:, 3]
-        if np.any(np.diff(vout) >= 0):
+        # VOUT sits 0.1 ohm times the current above the source, so only its overall fall is checked
+        if vout[-1] >= vout[0]:
             raise InputError(f"VOUT in {path} does not fall with the sweep")
         if not vout.min() <= LIMIT_VOUT <= vout.max():
             raise InputError(f"{path} does not reach VOUT {LIMIT_VOUT:g} V")

@@ -139,6 +139,36 @@ so the specified 100 uA minimum load leaves ample margin. With the divider's
 about 50 uA loads VOUT, and the margin with no external load is at least 68
 degrees.
 
+### Protection and power-up
+
+A foldback current limit (ldo_limit) and a thermal shutdown (ldo_thermal)
+sit beside the drawn core as schematic blocks. The force-off path now also
+holds the pass device off until BIAS_OK rises, and the loop's reference
+ramps up over about 0.3 ms whenever that path releases. These figures come
+from run G, the `.ci/run` of commit 4458928 on a clean clone, where every
+locked row above holds with both blocks in (ground current at tt 35.5 uA,
+dropout 113.9 mV to 178.3 mV, least normal-mode margin 65.9 degrees).
+
+| Row (project's own) | Limit | Result, five corners |
+|---|---|---|
+| Start-up peak, 10 us and 1 ms ramps, 100 uA and 20 mA | 1.17 V to 1.23 V | 1.197 V to 1.202 V (1.2325 V before, ss_cold, 1 ms) |
+| VOUT after start-up into 20 mA constant current | 1.17 V to 1.23 V | 1.1965 V to 1.1972 V |
+| Phase margin at 0.47 uF and 2.2 uF | 45 deg min | 52.8 deg (ff_cold, 2.2 uF, 100 uA) |
+| Limit at VOUT 1.1 V | 45 mA to 75 mA | 55.2 mA to 60.3 mA |
+| Thermal trip, VIN 1.6 V and 1.98 V | 140 C to 165 C | 148.9 C to 159.6 C |
+| Thermal hysteresis | 15 C to 30 C | 25.0 C to 26.5 C |
+| VOUT after a restart at 85 C | 1.17 V to 1.23 V | 1.1996 V to 1.1997 V, peak VIN current 20.7 mA to 21.7 mA |
+| Peak VIN current leaving quiescent test after a long hold | 1.5 times the limit | 0.24 to 0.49 times (162 mA at tt before) |
+| Settled current into a 0.1 ohm short | 25 mA to 75 mA | 41.7 mA to 50.0 mA, 85.7 mA on ss_cold (open) |
+
+The limit loop is not finished. Below about 0.77 V at tt and 1.0 V on ff_cold
+it oscillates, it catches a short only after several microseconds (97 mA to
+236 mA from VIN), and leaving offset test or a late VREF draws up to 2.7 times
+the limit. Those rows, and the shutdown at 175 C on ss_hot, whose operating
+point fails, are listed in signoff/pending with their figures, so the
+configuration ends SIGNOFF OPEN. doc/datasheet.rst gives the protection
+section and doc/design_notes.rst the failures met.
+
 ### Controller layout
 
 The controller goes through the kit's stock OpenROAD flow on sky130hd
