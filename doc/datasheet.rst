@@ -341,7 +341,8 @@ Vismil limits its output current with foldback and turns the pass device off
 above about 150 C of die temperature. Both act through the same force-off
 path and soft start as quiescent test. The kit's models have no
 self-heating, so the shutdown reacts to the temperature that a testbench
-sets. Figures are from run G unless a bench is named.
+sets. Figures are from run G (`.ci/run` of commit 7381525 on a clean clone)
+unless a bench is named. Run Q drew the curves (stamped in each picture).
 
 .. list-table::
    :header-rows: 1

@@ -145,7 +145,7 @@ A foldback current limit (ldo_limit) and a thermal shutdown (ldo_thermal)
 sit beside the drawn core as schematic blocks. The force-off path now also
 holds the pass device off until BIAS_OK rises, and the loop's reference
 ramps up over about 0.3 ms whenever that path releases. These figures come
-from run G, the `.ci/run` of commit 4458928 on a clean clone, where every
+from run G, the `.ci/run` of commit 7381525 on a clean clone, where every
 locked row above holds with both blocks in (ground current at tt 35.5 uA,
 dropout 113.9 mV to 178.3 mV, least normal-mode margin 65.9 degrees).
 
