@@ -31,7 +31,7 @@ xntsd IBIAS_TSD nbias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=
 * kit's l=8 to 20 um bin at w=0.42, whose pclm goes negative on the ss corners and
 * stops the simulation. They are standard-threshold devices, because the lvt model at
 * these lengths loses its current above 160 C and no operating point of the IP exists
-* there, where the thermal shutdown must be shown. start rises from a VIN of about 0.9 V.
+* there, where the thermal shutdown must be shown.
 xsup1 start VSS pullup1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsup2 pullup1 VSS pullup2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsup3 pullup2 VSS pullup3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42

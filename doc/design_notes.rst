@@ -557,7 +557,7 @@ The kit's pfet_01v8_lvt model loses its current above 160 C at lengths of
 0.07 uA between 160 C and 161 C at tt), so no operating point of the IP
 existed at 175 C. The only such device was the bias start-up pull-up, which
 now uses standard-threshold devices of the same size. Their model holds to
-180 C, and start rises from a VIN of about 0.9 V.
+180 C, and the bias start-up row holds at every corner with them (run G).
 
 Thermal block over its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
