@@ -36,6 +36,12 @@ xnb2 X d1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.
 * current limit on X, where only stage 1's 6 uA opposes it
 xnlim X LIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* damper on X, about 30 kohm and 1 pF to VSS
+* It holds the Q of the X and GATE pole pair down in every state, limiting included,
+* where stage 2's gain falls to about 4.5 and the pair peaked near 5 MHz.
+xrd X damp VSS sky130_fd_pr__res_high_po w=0.35 l=32
+xcd VSS damp VSS VSS sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
 * stage 2 and its OFF switch
 * wide enough to hold GATE near ground in dropout against the clamped boost
 xn2 GATE X s2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
