@@ -181,6 +181,10 @@ plots: all
 	$(PLOT_SIM) limit --corner $(PLOT_CORNERS) --out $(PLOTS)/limit
 	$(PYTHON) doc/plot_foldback.py doc/foldback.png $(PLOT_STAMP) $(PLOTS)/limit $(PLOT_CORNERS) $(PLOT_SUMMARY)
 
+	@# overload held near 1 V, 0.5 V and 0 V at tt, then released
+	$(PLOT_SIM) overload --corner tt --at rover=18,10,1 --at esr=0 --out $(PLOTS)/overload
+	$(PYTHON) doc/plot_overload.py doc/overload.png $(PLOT_STAMP) $(PLOTS)/overload tt $(PLOT_SUMMARY)
+
 	@# start-up at tt into a 20 mA constant-current load
 	$(PLOT_SIM) startup_cc --corner tt --at constant=1 --at iload=20m --out $(PLOTS)/startup_cc
 	$(PYTHON) doc/plot_startup.py --bench startup_cc doc/startup_cc.png $(PLOT_STAMP) $(PLOTS)/startup_cc tt \

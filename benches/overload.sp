@@ -56,5 +56,8 @@ echo "ripple_ma = $&ripple_ma"
 echo "vout_hold_v = $&vout_hold"
 echo "vout_peak_v = $&vout_peak"
 echo "vout_v = $&vout_end"
+
+* waveforms for the datasheet plot
+wrdata overload.txt v(vout) isup
 .endc
 .end

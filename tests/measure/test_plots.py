@@ -337,6 +337,83 @@ def test_load_step(root, stamp):
     expect_failure("load step with time running backwards", "plot_load_step.py", output, stamp, *outs)
 
 
+OVERLOAD_RAMP = "vramp ramp 0 pwl(0 0 100u 0 101u 1 300u 1 301u 0)"
+
+
+def overload_table(settled_ma, ripple_ma, peak_v, rows=501):
+    """VOUT and the VIN current of a 200 us overload, its current swinging by ripple_ma, VOUT peaking after it."""
+    time = np.linspace(0, 500e-6, rows)
+    hold = (time >= 101e-6) & (time <= 300e-6)
+    swing = np.where(np.arange(rows) % 2 == 0, 0.5, -0.5) * ripple_ma
+    current = np.where(hold, settled_ma + swing, 1.0)
+    vout = np.where(hold, 0.5, 1.2)
+    vout[np.argmin(np.abs(time - 350e-6))] = peak_v
+    return np.column_stack([time, vout, time, 1e-3 * current])
+
+
+def overload_tree(root, curves, logs=None, deck=(OVERLOAD_RAMP,)):
+    out = root / "overload"
+    for rover, (settled_ma, ripple_ma, peak_v) in curves.items():
+        log = (logs or {}).get(rover, {"isettled_ma": settled_ma, "ripple_ma": ripple_ma, "vout_peak_v": peak_v})
+        write_run(out, "overload", f"tt_esr_0.0_rover_{rover:.1f}", "tt", {"esr": 0, "rover": rover}, log,
+                  {"overload.txt": overload_table(settled_ma, ripple_ma, peak_v)}, deck)
+    return out
+
+
+def test_overload(root, stamp):
+    output = root / "overload.png"
+    for number, (ripples, peaks, worst) in enumerate((((0.2, 1.5), (1.215, 1.205), "most ripple 1.5 mA with 1 ohm, "
+                                                       "highest release peak 1.2150 V with 18 ohm"),
+                                                      ((1.5, 0.2), (1.205, 1.215), "most ripple 1.5 mA with 18 ohm, "
+                                                       "highest release peak 1.2150 V with 1 ohm"))):
+        curves = {18.0: (55.0, ripples[0], peaks[0]), 1.0: (45.0, ripples[1], peaks[1])}
+        out = overload_tree(root / f"overload{number}", curves)
+        output.unlink(missing_ok=True)
+        code, text, error = run_script("plot_overload.py", output, stamp, out, "tt")
+        known = f"overload at tt, 18 ohm: settled 55.0 mA, ripple {ripples[0]:.3g} mA, release peak {peaks[0]:.4f} V"
+        check(code == 0 and known in text and worst in text and output.exists(),
+              f"overload case {number}: {text.strip() or error.strip()}")
+
+    curves = {18.0: (55.0, 0.2, 1.21), 1.0: (45.0, 1.5, 1.205)}
+
+    def broken(label, reason, change=None, logs=None, deck=(OVERLOAD_RAMP,), extra=None):
+        out = overload_tree(root / ("overload_" + label.replace(" ", "_")), curves, logs, deck)
+        if change:
+            change(out / "spec" / "overload" / "tt_esr_0.0_rover_18.0" / "overload.txt")
+        if extra:
+            extra(out)
+        expect_failure(f"overload with {label}", "plot_overload.py", output, stamp, out, "tt", reason=reason)
+
+    def write(path, data):
+        path.write_text("\n".join(" ".join(f"{x:.10e}" for x in row) for row in data) + "\n")
+
+    table = overload_table(55.0, 0.2, 1.21)
+    broken("no overload.txt", ": no /", lambda path: path.unlink())
+    broken("overload.txt not numbers", "not a table of numbers", lambda path: path.write_text("0 1.2\nx y\n"))
+    broken("three columns", "rows of 4", lambda path: write(path, table[:, :3]))
+    broken("time running backwards", "does not always rise", lambda path: write(path, table[::-1]))
+    broken("a waveform ending in the hold", "ends before", lambda path: write(path, table[:250]))
+    shifted = table.copy()
+    shifted[:, 2] += 1e-6
+    broken("time columns that disagree", "disagree", lambda path: write(path, shifted))
+    broken("no isettled_ma", "prints isettled_ma 0 times", logs={18.0: {"ripple_ma": 0.2, "vout_peak_v": 1.21}})
+    broken("a garbled vout_peak_v", "prints vout_peak_v 0 times",
+           logs={18.0: {"isettled_ma": 55.0, "ripple_ma": 0.2, "vout_peak_v": "1.2.1"}})
+    broken("isettled_ma 2 mA off the waveform", "the waveform averages",
+           logs={18.0: {"isettled_ma": 57.0, "ripple_ma": 0.2, "vout_peak_v": 1.21}})
+    broken("vout_peak_v 5 mV off the waveform", "the waveform peaks",
+           logs={18.0: {"isettled_ma": 55.0, "ripple_ma": 0.2, "vout_peak_v": 1.215}})
+    broken("no ramp in the deck", "0 lines like", deck=())
+    broken("a ramp that stays on", "not off, on and off again", deck=("vramp ramp 0 pwl(0 0 100u 0 101u 1 300u 1 301u 1)",))
+    broken("a ramp of four points", "not 5", deck=("vramp ramp 0 pwl(0 0 100u 0 101u 1 300u 1)",))
+    broken("only runs with ESR 0.3", "no overload runs with ESR 0",
+           extra=lambda out: [path.write_text(path.read_text().replace(".param esr=0", ".param esr=0.3"))
+                              for path in (out / "spec" / "overload").glob("*/run.sp")])
+    broken("two runs with one resistor", "share one resistor",
+           extra=lambda out: [path.write_text(path.read_text().replace(".param rover=1.0", ".param rover=18.0"))
+                              for path in (out / "spec" / "overload").glob("*/run.sp")])
+
+
 def test_empty(root, stamp):
     empty = root / "empty"
     empty.mkdir()
@@ -348,6 +425,7 @@ def test_empty(root, stamp):
     expect_failure("start-up with no runs", "plot_startup.py", output, stamp, empty, "tt")
     expect_failure("foldback with no runs", "plot_foldback.py", output, stamp, empty, "tt")
     expect_failure("load step with no runs", "plot_load_step.py", output, stamp, empty, empty)
+    expect_failure("overload with no runs", "plot_overload.py", output, stamp, empty, "tt")
 
 
 def main():
@@ -364,6 +442,7 @@ def main():
         test_noise(root, stamp)
         test_startup(root, stamp)
         test_load_step(root, stamp)
+        test_overload(root, stamp)
         test_empty(root, stamp)
     print(f"plot tests: {'all passed' if not misses else f'{len(misses)} misses'}")
     return 1 if misses else 0
