@@ -32,31 +32,51 @@ xnpd3 cascode_mirror bias_n pull_mirror VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 a
 xnpd4 pull_mirror bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sense cascode, own well on ISNS for the least VSG
-xpcas sense cascode_gate ISNS ISNS sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* wide, since it carries 0.6 mA at the limit with its gate no lower than the pair's tail
+xpcas sense cascode_gate ISNS ISNS sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
 
-* sense diode and the 1:240 copy into the comparison node
-* unit fingers of w=1 on both sides
+* sense diode and the 1:2400 copy into the comparison node
+* The copy is ten diode units in series, in effect one device ten units long, so that its
+* 0.25 uA at the limit matches to about 1% where a single unit spread the limit by about 7%.
+* The stack carries about 16% less than a tenth of a unit, so the diode has 200 units, not 240.
 * The copy is cascoded to near the diode's VDS. Uncascoded, its drain follows VIN less a
 * PMOS VSG, and DIBL moved the ratio by about 10% between 1.6 V and 1.8 V.
-xns sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=240 ad=34.8 as=35.09 pd=309.6 ps=312.18
-xnc compare_low sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=2 nf=200 ad=58 as=58.58 pd=458 ps=462.58
+xnc1 compare_low sense copy1 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc2 copy1 sense copy2 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc3 copy2 sense copy3 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc4 copy3 sense copy4 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc5 copy4 sense copy5 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc6 copy5 sense copy6 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc7 copy6 sense copy7 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc8 copy7 sense copy8 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc9 copy8 sense copy9 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc10 copy9 sense VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncas compare bias_cascode compare_low VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * threshold amplifier, node threshold held at VREF
+* The compensation capacitor is an NMOS to VSS. As a PMOS to VIN it left inversion on ss at
+* -40 C and 1.6 V, and the loop lost its phase margin there.
 xptt threshold_tail IBIAS_LIM VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpta threshold_mirror VREF threshold_tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptb threshold_out threshold threshold_tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnta threshold_mirror threshold_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xntb threshold_out threshold_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xptc VIN threshold_out VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xntc VSS threshold_out VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=16 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * threshold current, VREF over 1.2 Mohm
 * The amplifier's output stops near VREF plus a VSG, too low to hold a PMOS gate at a VIN
 * of 1.98 V, so it drives a PMOS diode through an NMOS instead.
-xnts threshold_diode threshold_out VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xptd threshold_diode threshold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xptf1 threshold threshold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xptf2 threshold threshold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The mirror units are wide and long for matching, which slows the loop, so the NMOS is
+* degenerated to cut its gain. Narrower units of the same area need too much VSG for the
+* dropout point on ss at -40 C (VIN about 1.35 V).
+xnts threshold_diode threshold_out threshold_source VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrts1 threshold_source threshold_rs1 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xrts2 threshold_rs1 threshold_rs2 VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xrts3 threshold_rs2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
+xptd threshold_diode threshold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xptf1 threshold threshold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xptf2 threshold threshold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xrt1 threshold rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=120
@@ -69,7 +89,7 @@ xrt9 rt8 rt9 VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xrt10 rt9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
 
 * half of the threshold current into the comparison node
-xptk compare threshold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptk compare threshold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=8 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * fold amplifier, node fold held at VREF
 xpft fold_tail IBIAS_LIM VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,7 +97,8 @@ xpfa fold_mirror VREF fold_tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 
 xpfb fold_out fold fold_tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnfa fold_mirror fold_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnfb fold_out fold_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpfc VIN fold_out VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* compensation to VSS, as in the threshold amplifier
+xnfc VSS fold_out VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * fold current, (2 VREF - VOUT) over 1.2 Mohm, none above VOUT = 2 VREF
 xnfs fold_diode fold_out fold_clamp VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

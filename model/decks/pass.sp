@@ -8,7 +8,7 @@ vin vin 0 {supply}
 vgate gate 0 0
 vout vout 0 1.2
 
-* the limit's sense finger, its drain held at VOUT as the limiter holds it
+* the limit's sense device, its drain held at VOUT as the limiter holds it
 visns isns 0 1.2
 
 .control
