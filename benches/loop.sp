@@ -73,6 +73,7 @@ save v(fbc) v(fbs) vinj#branch
 * voltage injection
 ac dec 20 0.1 1g
 let tv = -v(fbs) / v(fbc)
+set injection = $curplot
 
 * current injection
 alter vinj acmag = 0
@@ -81,7 +82,7 @@ ac dec 20 0.1 1g
 let ib = -vinj#branch
 let ia = 1 - ib
 let ti = ia / ib
-let tv = ac1.tv
+let tv = {$injection}.tv
 let t = (tv * ti - 1) / (tv + ti + 2)
 
 * every crossing of unity gain, worst margin kept
@@ -123,15 +124,75 @@ if ncross = 0
   let fc = 0
 end
 
+* the loop gain's largest rise after its first fall through unity, which a resonance above
+* the crossover shows even while it stays below one
+let rise = 0
+let lowest = 1000
+let crossed = 0
+let k = 1
+while k < npts
+  if mag[k-1] >= 1
+    if mag[k] < 1
+      let crossed = 1
+    end
+  end
+  if crossed = 1
+    let lowest = min(lowest, db(mag[k]))
+    let rise = max(rise, db(mag[k]) - lowest)
+  end
+  let k = k + 1
+end
+
+* every crossing of the phase through -180 degrees (mod 360), least gain margin kept
+* A crossing with the gain above one counts too, as the loss of gain that would make it unstable.
+let gm = 1000
+let fg = 0
+let nphase = 0
+let k = 1
+while k < npts
+  let turn0 = floor((phase[k-1] + 180) / 360)
+  let turn1 = floor((phase[k] + 180) / 360)
+  if turn0 ne turn1
+    let edge = 360 * max(turn0, turn1) - 180
+    let a = (edge - phase[k-1]) / (phase[k] - phase[k-1])
+    let gain_db = db(mag[k-1]) + a * (db(mag[k]) - db(mag[k-1]))
+    let nphase = nphase + 1
+    if abs(gain_db) < gm
+      let gm = abs(gain_db)
+      let fg = real(freq[k-1]) * (real(freq[k]) / real(freq[k-1])) ^ a
+    end
+  end
+  let k = k + 1
+end
+
+* A phase that never reaches -180 degrees inside the band gives the loss at the band's top
+* (1 GHz), which bounds the margin from below while the gain keeps falling beyond it. A loop
+* still above unity there gives no figure.
+if nphase = 0
+  if mag[npts-1] < 1
+    let gm = -db(mag[npts-1])
+    let fg = real(freq[npts-1])
+  end
+end
+
 * a loop gain that never reaches one, or no data at all, gives no figure
 if pm < 1000
   let pm_deg = pm
 end
+if gm < 1000
+  let gm_db = gm
+end
 let fc_khz = fc / 1000
+let fg_mhz = fg / 1e6
 let dc_gain_db = db(mag[0])
+let rise_db = rise
 echo "pm_deg = $&pm_deg"
 echo "fc_khz = $&fc_khz"
 echo "crossings = $&ncross"
+echo "gm_db = $&gm_db"
+echo "fg_mhz = $&fg_mhz"
+echo "phase_crossings = $&nphase"
+echo "rise_db = $&rise_db"
 echo "dc_gain_db = $&dc_gain_db"
 .endc
 .end
