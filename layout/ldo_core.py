@@ -42,6 +42,7 @@ RC_RING = (39.15, 53.99, 106.53, 83.81)
 RC_X, RC_Y = 42.84, 81.59
 CC_RING = (39.15, 0.4)
 CC_PITCH = 11.78
+DAMP_RING = (39.15, 83.4, 106.53, 98.6)
 
 # trunk columns (met3) and horizontal tracks (met2)
 TAIL_Y = 44.9
@@ -615,6 +616,40 @@ def compensation_capacitor(c, r, n):
     return dict(well=well, vin_ring=outer)
 
 
+def damper(c, r):
+    """The damper on X: one res_high_po unit into a pfet_01v8 capacitor, in a ring on top of Rc's."""
+    ring(c, *DAMP_RING, "p")
+    inner = DAMP_RING[1] + 0.41
+    head_x, head_y = RC_X, inner + 1.0 + 0.46
+    left, right = resistor_array(c, head_x, head_y, 1, 32, horizontal=True)[0]
+
+    # capacitor: gate on damp, diffusion and well on VSS, tapped along the bottom and both sides
+    x1 = right[2] + 0.28 + 1.5 + WELL + 0.85
+    y = inner + 1.0 + WELL + 0.85
+    x2 = x1 + mos_extent(10, 10, 2)
+    cap = mos(c, x1, y, 10, 10, 2, "pfet", ["VSS"] * 3, buses=["VSS"], bus_at=y - 0.645)
+    tap(c, x1 - 0.85, y - 0.85, x2 + 0.85, y - 0.44, "n")
+    top = cap.gates[0][3]
+    for xa in (x1 - 0.85, x2 + 0.44):
+        tap(c, xa, y - 0.44, xa + 0.41, top, "n")
+    c.rect("nwell", x1 - 0.85 - WELL, y - 0.85 - WELL, x2 + 0.85 + WELL, top + WELL)
+    for xa in (x1 - 0.645, x2 + 0.645):
+        c.rect("met1", xa - 0.145, DAMP_RING[1] + 0.2, xa + 0.145, y - 0.645)
+
+    # damp: the resistor's far head to the gate bar
+    gate_x, gate_y = cap.gates[0][0] + 0.3, mid_y(cap.gates[0])
+    tail_x, tail_y = right[2] - 0.4, mid_y(right)
+    via1(c, gate_x, gate_y)
+    via1(c, tail_x, tail_y)
+    c.rect("met2", tail_x - 0.16, tail_y - 0.15, tail_x + 0.16, gate_y + BUS / 2)
+    c.rect("met2", tail_x - 0.16, gate_y - BUS / 2, gate_x + 0.16, gate_y + BUS / 2)
+
+    # X rises from Rc's first unit across the ring to the near head
+    xa = r["heads"][1][0][0] + 0.6
+    via1(c, xa, mid_y(left))
+    c.rect("met2", xa - 0.16, Y_X, xa + 0.16, mid_y(left) + 0.15)
+
+
 def build():
     c = Canvas("ldo_core")
     s1 = stage1(c)
@@ -623,6 +658,7 @@ def build():
     n = nmos_block(c, s1, p)
     r = compensation_resistor(c, s1, n)
     compensation_capacitor(c, r, n)
+    damper(c, r)
 
     # VIN across the top of the pair's well
     c.rect("met2", centre(s1["tap_left"])[0] - 0.16, Y_VIN - BUS / 2, centre(s1["tap_right"])[0] + 0.16, Y_VIN + BUS / 2)
