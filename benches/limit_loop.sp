@@ -225,9 +225,9 @@ if ncross = 0
   let fc = 0
 end
 
-* the loop gain's largest rise after its first fall through unity, which a resonance above
-* the crossover shows even while it stays below one
-let rise = 0
+* the highest loop gain on any climb of 1 dB or more after the gain first falls through one,
+* which a resonance above the crossover shows; with no such climb, the loss at 1 GHz
+let regain = db(mag[npts-1])
 let lowest = 1000
 let crossed = 0
 let k = 1
@@ -239,7 +239,9 @@ while k < npts
   end
   if crossed = 1
     let lowest = min(lowest, db(mag[k]))
-    let rise = max(rise, db(mag[k]) - lowest)
+    if db(mag[k]) - lowest >= 1
+      let regain = max(regain, db(mag[k]))
+    end
   end
   let k = k + 1
 end
@@ -289,7 +291,7 @@ let fc_khz = fc / 1000
 let fg_mhz = fg / 1e6
 let miller_zero_khz = $miller_zero / 1000
 let dc_gain_db = db(mag[0])
-let rise_db = rise
+let regain_db = regain
 echo "pm_deg = $&pm_deg"
 echo "fc_khz = $&fc_khz"
 echo "miller_zero_khz = $&miller_zero_khz"
@@ -297,7 +299,7 @@ echo "crossings = $&ncross"
 echo "gm_db = $&gm_db"
 echo "fg_mhz = $&fg_mhz"
 echo "phase_crossings = $&nphase"
-echo "rise_db = $&rise_db"
+echo "regain_db = $&regain_db"
 echo "dc_gain_db = $&dc_gain_db"
 .endc
 .end

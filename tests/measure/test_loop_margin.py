@@ -51,7 +51,8 @@ def expected(loop):
 
     Phase margin is the worst over every unity crossing. Gain margin is the least change of
     gain, up or down, at any crossing of -180 degrees (mod 360); with no such crossing it is
-    the loss at 1 GHz. The rise is the largest climb of the gain after its first fall through one.
+    the loss at 1 GHz. The regain is the highest gain on a climb of 1 dB or more after the gain
+    first falls through one, or the loss at 1 GHz where it never climbs.
     """
     f = np.logspace(-1, 9, 2_000_001)
     t = loop(f)
@@ -74,11 +75,12 @@ def expected(loop):
 
     falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     after = gain_db[falls[0] + 1:]
-    rise = float(np.max(after - np.minimum.accumulate(after)))
-    return dict(pm=margins[worst], fc=f[crossing[worst]], crossings=len(crossing), gm=gm, fg=fg, rise=rise)
+    climbing = after - np.minimum.accumulate(after) >= 1
+    regain = float(max(gain_db[-1], np.max(after[climbing], initial=-np.inf)))
+    return dict(pm=margins[worst], fc=f[crossing[worst]], crossings=len(crossing), gm=gm, fg=fg, regain=regain)
 
 
-FIGURES = r"(?m)^(pm_deg|fc_khz|crossings|gm_db|fg_mhz|rise_db|miller_zero_khz) = (-?[0-9.eE+-]+)\s*$"
+FIGURES = r"(?m)^(pm_deg|fc_khz|crossings|gm_db|fg_mhz|regain_db|miller_zero_khz) = (-?[0-9.eE+-]+)\s*$"
 
 
 def measure(bench, case):
@@ -96,11 +98,11 @@ def check(bench, case, loop):
     fc = 1e3 * float(figures["fc_khz"])
     gm = float(figures["gm_db"])
     fg = 1e6 * float(figures["fg_mhz"])
-    rise = float(figures["rise_db"])
+    regain = float(figures["regain_db"])
     print(f"{bench} {case}: pm_deg {pm:.2f} (expected {want['pm']:.2f}), fc {fc / 1e3:.2f} kHz "
           f"(expected {want['fc'] / 1e3:.2f}), crossings {figures['crossings']} (expected {want['crossings']}), "
           f"gm_db {gm:.2f} (expected {want['gm']:.2f}) at {fg / 1e6:.3f} MHz (expected {want['fg'] / 1e6:.3f}), "
-          f"rise_db {rise:.2f} (expected {want['rise']:.2f})")
+          f"regain_db {regain:.2f} (expected {want['regain']:.2f})")
 
     misses = []
     if abs(pm - want["pm"]) > TOLERANCE_DEG or abs(fc / want["fc"] - 1) > TOLERANCE_FREQUENCY:
@@ -111,8 +113,8 @@ def check(bench, case, loop):
     if abs(gm - want["gm"]) > TOLERANCE_DB or abs(fg / want["fg"] - 1) > TOLERANCE_FREQUENCY:
         misses.append(f"{bench} {case}: gain margin {gm:.2f} dB at {fg / 1e6:.3f} MHz, "
                       f"expected {want['gm']:.2f} at {want['fg'] / 1e6:.3f}")
-    if abs(rise - want["rise"]) > TOLERANCE_DB:
-        misses.append(f"{bench} {case}: rise {rise:.2f} dB, expected {want['rise']:.2f}")
+    if abs(regain - want["regain"]) > TOLERANCE_DB:
+        misses.append(f"{bench} {case}: regain {regain:.2f} dB, expected {want['regain']:.2f}")
     if "miller_zero_khz" in figures:
         zero = 1e3 * float(figures["miller_zero_khz"])
         if abs(zero / MILLER_ZERO_HZ - 1) > TOLERANCE_FREQUENCY:
