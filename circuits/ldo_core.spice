@@ -36,10 +36,13 @@ xnb2 X d1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.
 * current limit on X, where only stage 1's 6 uA opposes it
 xnlim X LIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* damper on X, about 30 kohm and 1 pF to VSS
+* damper on X, about 60 kohm into 1.5 to 1.9 pF to VSS
 * It holds the Q of the X and GATE pole pair down in every state, limiting included,
-* where stage 2's gain falls to about 4.5 and the pair peaked near 5 MHz.
-xrd X damp VSS sky130_fd_pr__res_high_po w=0.35 l=32
+* where stage 2's gain falls to about 4.5 and the pair peaked near 5 MHz. A lower resistor
+* damps harder but costs the limit loop phase near dropout on ss_cold, and a smaller capacitor
+* costs the limit loop its gain margin there at VOUT 0.35 V to 0.85 V.
+xrd1 X damp_mid VSS sky130_fd_pr__res_high_po w=0.35 l=32
+xrd2 damp_mid damp VSS sky130_fd_pr__res_high_po w=0.35 l=32
 xcd VSS damp VSS VSS sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * stage 2 and its OFF switch

@@ -617,14 +617,14 @@ def compensation_capacitor(c, r, n):
 
 
 def damper(c, r):
-    """The damper on X: one res_high_po unit into a pfet_01v8 capacitor, in a ring on top of Rc's."""
+    """The damper on X: two res_high_po units in series into a pfet_01v8 capacitor, in a ring on top of Rc's."""
     ring(c, *DAMP_RING, "p")
     inner = DAMP_RING[1] + 0.41
-    head_x, head_y = RC_X, inner + 1.0 + 0.46
-    left, right = resistor_array(c, head_x, head_y, 1, 32, horizontal=True)[0]
+    upper, lower = resistor_array(c, RC_X, inner + 1.0 + 0.46 + RES_W + RES_SPACE, 2, 32, horizontal=True)
+    c.rect("met1", upper[1][2] - 0.55, lower[1][1], upper[1][2], upper[1][3])
 
     # capacitor: gate on damp, diffusion and well on VSS, tapped along the bottom and both sides
-    x1 = right[2] + 0.28 + 1.5 + WELL + 0.85
+    x1 = upper[1][2] + 0.28 + 1.5 + WELL + 0.85
     y = inner + 1.0 + WELL + 0.85
     x2 = x1 + mos_extent(10, 10, 2)
     cap = mos(c, x1, y, 10, 10, 2, "pfet", ["VSS"] * 3, buses=["VSS"], bus_at=y - 0.645)
@@ -636,18 +636,16 @@ def damper(c, r):
     for xa in (x1 - 0.645, x2 + 0.645):
         c.rect("met1", xa - 0.145, DAMP_RING[1] + 0.2, xa + 0.145, y - 0.645)
 
-    # damp: the resistor's far head to the gate bar
-    gate_x, gate_y = cap.gates[0][0] + 0.3, mid_y(cap.gates[0])
-    tail_x, tail_y = right[2] - 0.4, mid_y(right)
-    via1(c, gate_x, gate_y)
-    via1(c, tail_x, tail_y)
-    c.rect("met2", tail_x - 0.16, tail_y - 0.15, tail_x + 0.16, gate_y + BUS / 2)
-    c.rect("met2", tail_x - 0.16, gate_y - BUS / 2, gate_x + 0.16, gate_y + BUS / 2)
-
-    # X rises from Rc's first unit across the ring to the near head
+    # X rises from Rc's first unit across the ring to the lower unit, and damp leaves the upper
+    # one over the top to the gate bar
     xa = r["heads"][1][0][0] + 0.6
-    via1(c, xa, mid_y(left))
-    c.rect("met2", xa - 0.16, Y_X, xa + 0.16, mid_y(left) + 0.15)
+    via1(c, xa, mid_y(lower[0]))
+    c.rect("met2", xa - 0.16, Y_X, xa + 0.16, mid_y(lower[0]) + 0.15)
+    gate_x, gate_y = cap.gates[0][0] + 0.3, mid_y(cap.gates[0])
+    via1(c, xa, mid_y(upper[0]))
+    via1(c, gate_x, gate_y)
+    c.rect("met2", xa - 0.16, mid_y(upper[0]) - 0.15, xa + 0.16, gate_y + BUS / 2)
+    c.rect("met2", xa - 0.16, gate_y - BUS / 2, gate_x + 0.16, gate_y + BUS / 2)
 
 
 def build():
