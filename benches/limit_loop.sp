@@ -64,7 +64,7 @@ let compare_rest_v = v(xlimit.compare)
 set compare_rest = "$&compare_rest_v"
 
 * load resistor for the VOUT asked, by false position on ln R
-* The search starts from 150 mA, which every limit leaves near a third of the target, and
+* The search starts from 150 mA, which every limit leaves at a third to a half of the target, and
 * 15 mA, which the regulator holds at 1.2 V. It is the Illinois variant, which halves the
 * error kept at one end, so that the kink where limiting gives way to regulation still closes.
 * Vectors die with their plot at each op, so the search keeps its state in variables.
