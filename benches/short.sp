@@ -33,11 +33,12 @@ sshort vout 0 short_d 0 short_switch
 
 .control
 set num_threads=1
-save v(vout) v(xdut.gate) i(vsup)
+save v(vout) v(xdut.gate) i(vsup) v(xdut.xlimit.compare) @m.xdut.xlimit.xpl.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n 800u 0 100n
 let isup = -i(vsup)
 
 meas tran vout_before find v(vout) at=299u
+meas tran lim_rest find @m.xdut.xlimit.xpl.msky130_fd_pr__pfet_01v8_lvt[id] at=299u
 meas tran ipeak_first max isup from=300u to=302u
 meas tran ipeak max isup from=302u to=500u
 meas tran isettled find isup at=499.9u
@@ -51,6 +52,8 @@ let ipeak_ma = 1000 * ipeak
 let isettled_ma = 1000 * isettled
 let gate_ripple_mv = 1000 * (gate_max - gate_min)
 echo "vout_before_v = $&vout_before"
+let lim_rest_na = 1e9 * abs(lim_rest)
+echo "lim_rest_na = $&lim_rest_na"
 echo "ipeak_first_ma = $&ipeak_first_ma"
 echo "ipeak_ma = $&ipeak_ma"
 echo "isettled_ma = $&isettled_ma"
@@ -59,6 +62,6 @@ echo "vout_peak_v = $&vout_peak"
 echo "vout_v = $&vout_end"
 
 * waveforms for the datasheet plot
-wrdata short.txt v(vout) v(xdut.gate) isup
+wrdata short.txt v(vout) v(xdut.gate) isup v(xdut.xlimit.compare)
 .endc
 .end

@@ -130,7 +130,49 @@ xpfk threshold fold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.2
 xpcmp VIN compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=37.7 pd=251 ps=273.5
 
 * LIM drive, mirrored 1:1 into the core's NMOS on X
-xpl LIM compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpl LIM compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnl LIM LIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* comparison node rest
+* xpr copies the LIM driver at a fourteenth of the NMOS bias (18 nA at tt, under 30 nA at
+* every corner), and the follower xprg closes its loop. The clamp xpcl copies the follower,
+* so the node rests where the driver carries the replica's current and slews only from there.
+* Both followers drain to VSS and the replica's drain sits two VSG below VIN, so their VSD
+* stays near that of xpcl and xpl, whose subthreshold current grows with VSD.
+xpr rest_low rest VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnr1 rest_low bias_n nr1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr2 nr1 bias_n nr2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr3 nr2 bias_n nr3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr4 nr3 bias_n nr4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr5 nr4 bias_n nr5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr6 nr5 bias_n nr6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr7 nr6 bias_n nr7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr8 nr7 bias_n nr8 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr9 nr8 bias_n nr9 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr10 nr9 bias_n nr10 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr11 nr10 bias_n nr11 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr12 nr11 bias_n nr12 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr13 nr12 bias_n nr13 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnr14 nr13 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprg VSS rest_low rest rest sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpri rest threshold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rest clamp, a copy of xprg that takes the threshold copy's current at rest
+xpcl VSS rest_low compare compare sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* short catch
+* A short leaves the comparison node far above LIM's threshold, and its own excess current
+* of under 1 uA needs several microseconds to slew it there. Above 1.5 times the limit the
+* excess of two sense copies over three threshold copies is rectified by xpqd, scaled by 32
+* and capped by xnql, and discharges the node. At and below the limit it carries nothing, so
+* the node's capacitor stays the dominant pole of the limit loop and of this path alike.
+xnq catch_low sense VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xnqc catch bias_cascode catch_low VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xptq catch threshold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=4 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpqd catch catch VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpqm catch_mirror catch VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xnqd catch_mirror catch_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnqm catch_sink catch_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xnql compare bias_n catch_sink VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 .ends ldo_limit
