@@ -23,6 +23,7 @@ LOADS = {"100u": 100e-6, "1m": 1e-3, "20m": 20e-3}
 LINE_SUPPLIES = (1.6, 1.98)
 LINE_LOAD = 10e-3
 DIVIDER_VOUT = 1.2
+SENSE_RATIO = 1e-3
 
 # ngspice keeps going after some failures, so its log is searched as well as its exit code
 FAILURE = re.compile(r"^\s*error|error:|aborted|timestep too small|singular matrix|no such vector|"
@@ -107,9 +108,9 @@ def supply_tag(vin):
     return f"{vin:.2f}".replace(".", "v")
 
 
-def regulator_at(vin, divider, env):
+def regulator_at(vin, divider, lim, env):
     tag = supply_tag(vin)
-    run("amplifier", tag, {"supply": vin}, env)
+    run("amplifier", tag, {"supply": vin, "lim": lim}, env)
     fb, gate = read_table(pathlib.Path(env["SIGNOFF_DIR"]) / "amplifier.txt", 100)
     os.rename(pathlib.Path(env["SIGNOFF_DIR"]) / "amplifier.txt",
               pathlib.Path(env["SIGNOFF_DIR"]) / f"amplifier_{tag}.txt")
@@ -150,8 +151,14 @@ def main():
     current = figure(figures, "current", "divider")
     divider = Divider(figure(figures, "ratio", "divider"), DIVIDER_VOUT / current)
 
+    # LIM at rest: the limit's driver leaves a few tens of nA on X, which the amplifier must
+    # overcome, so its sweeps hold LIM where the limit block puts it at 1 mA
+    figures = run("limit", "rest", {"supply": vdd, "sense": SENSE_RATIO * LOADS["1m"]}, env)
+    lim = figure(figures, "lim_v", "limit")
+    lim_current = figure(figures, "lim_na", "limit")
+
     # amplifier and pass device at the corner's supply and at both ends of the line
-    regulators = {vin: regulator_at(vin, divider, env) for vin in sorted({vdd, *LINE_SUPPLIES})}
+    regulators = {vin: regulator_at(vin, divider, lim, env) for vin in sorted({vdd, *LINE_SUPPLIES})}
     regulator = regulators[vdd]
     model = {key: regulator.vout(load) for key, load in LOADS.items()}
 
@@ -164,7 +171,8 @@ def main():
     devices = reference + feedback + mirror_in + mirror_out
     points = {"fb_1m": VREF + regulator.systematic_offset(LOADS["1m"]),
               "fb_20m": VREF + regulator.systematic_offset(LOADS["20m"])}
-    figures = run("amplifier_point", supply_tag(vdd), {"supply": vdd, **points}, env, probe_lines(devices))
+    figures = run("amplifier_point", supply_tag(vdd), {"supply": vdd, "lim": lim, **points}, env,
+                  probe_lines(devices))
     for device in devices:
         device.gm = figure(figures, "gm_" + device.name.lower(), "amplifier_point")
     gate_1m = regulator.gate_at(LOADS["1m"], model["1m"])
@@ -196,6 +204,7 @@ def main():
         "load_regulation_mv": 1e3 * (model["100u"] - model["20m"]),
         "line_regulation_mv": 1e3 * abs(line),
         "noise_uvrms": 1e6 * noise,
+        "lim_rest_na": lim_current,
     }
     for key in LOADS:
         results[f"model_vout_{key}_v"] = model[key]

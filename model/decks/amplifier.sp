@@ -10,8 +10,8 @@ vref vref 0 0.6
 vfb fb 0 0.6
 voff off 0 0
 
-* current limit idle, soft start finished
-vlim lim 0 0
+* current limit at rest, LIM at the level the limit block sets at 1 mA, soft start finished
+vlim lim 0 {lim}
 vss ss 0 {supply}
 
 * the pass gate and its wire

@@ -11,8 +11,8 @@ vfb fb 0 dc {fb_1m} ac 1
 .csparam fb_heavy={fb_20m}
 voff off 0 0
 
-* current limit idle, soft start finished
-vlim lim 0 0
+* current limit at rest, LIM at the level the limit block sets at 1 mA, soft start finished
+vlim lim 0 {lim}
 vss ss 0 {supply}
 
 cgate gate 0 30f
