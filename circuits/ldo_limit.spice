@@ -77,7 +77,10 @@ xpfa fold_mirror VREF fold_tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 
 xpfb fold_out fold fold_tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnfa fold_mirror fold_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnfb fold_out fold_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpfc VIN fold_out VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* A quarter of the threshold amplifier's capacitor, so the fold settles within about a
+* microsecond of a short. On ss_cold the pass device gives only 1.6 times the limit into a
+* short, and until the fold has lowered the threshold the node is barely driven.
+xpfc VIN fold_out VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fold current, (2 VREF - VOUT) over 1.2 Mohm, none above VOUT = 2 VREF
 xnfs fold_diode fold_out fold_clamp VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
