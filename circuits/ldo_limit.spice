@@ -124,7 +124,7 @@ xrg10 rg9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xpfk threshold fold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparison node, the limit loop's dominant pole
-* It rests at VIN and falls once the sensed current exceeds the threshold.
+* It rests just above LIM's threshold and falls once the sensed current exceeds the threshold.
 * The capacitor goes to VIN, so the LIM driver's VSG ignores VIN. Tied to VSS, the pass
 * current's ripple on VIN closed a second path round the core's X and GATE peak near 7 MHz.
 * lvt, so the 0.6 V of VSG while limiting keeps it in inversion. With its well on the node
@@ -137,11 +137,10 @@ xpl LIM compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8
 xnl LIM LIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparison node rest
-* xpr copies the LIM driver at a fourteenth of the NMOS bias (18 nA at tt, under 30 nA at
-* every corner), and the follower xprg closes its loop. The clamp xpcl copies the follower,
-* so the node rests where the driver carries the replica's current and slews only from there.
-* Both followers drain to VSS and the replica's drain sits two VSG below VIN, so their VSD
-* stays near that of xpcl and xpl, whose subthreshold current grows with VSD.
+* xpr copies the LIM driver at a fourteenth of the NMOS bias (11 nA to 23 nA by corner) and
+* the follower xprg closes its loop. The clamp xpcl copies xprg, so the node rests where the
+* driver carries the replica's current. The replica's drain sits two VSG below VIN rather
+* than one, because subthreshold current grows with VSD and xpl sees over 1 V.
 xpr rest_low rest VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnr1 rest_low bias_n nr1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnr2 nr1 bias_n nr2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
