@@ -82,7 +82,7 @@ set best_r = $r
 set best_error = 1000
 set held = 0
 set step = 0
-while $step < 10
+while $step < 16
   let x = ($low * $error_high - $high * $error_low) / ($error_high - $error_low)
   let r = exp(x)
   set x = "$&x"

@@ -7,9 +7,10 @@
 xpb IBIAS_LIM IBIAS_LIM VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
 * NMOS bias, 0.25 uA, with the comparison copy's cascode bias stacked on top
-* lvt on top keeps the stack under a VIN of 1.6 V on ss_cold
+* lvt on top keeps the stack under a VIN of 1.6 V on ss_cold, and wide so that its VGS, and with
+* it the cascodes' sources, sit low
 xpbn bias_cascode IBIAS_LIM VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnbc bias_cascode bias_cascode bias_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbc bias_cascode bias_cascode bias_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 xnbn bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode amplifier, ISNS held at VOUT
@@ -47,8 +48,11 @@ xpcas sense cascode_gate ISNS ISNS sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=8
 * The copy is ten diode units in series, in effect one device ten units long, so that its
 * 0.25 uA at the limit matches to about 1% where a single unit spread the limit by about 7%.
 * The stack carries about 16% less than a tenth of a unit, so the diode has 200 units, not 240.
-* The copy is cascoded to near the diode's VDS. Uncascoded, its drain follows VIN less a
-* PMOS VSG, and DIBL moved the ratio by about 10% between 1.6 V and 1.8 V.
+* The copy is cascoded. Uncascoded, its drain follows VIN less a PMOS VSG, and DIBL moved
+* the ratio by about 10% between 1.6 V and 1.8 V. The cascode is a standard-threshold w=1
+* l=2 on an lvt bias diode, so the stack's top sits near 0.45 V: with an lvt cascode it sat
+* within 15 mV of the comparison node on ss at -40 C, where the node limits near 0.65 V, and
+* the copy fell out of saturation.
 xns sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=2 nf=200 ad=58 as=58.58 pd=458 ps=462.58
 xnc1 compare_low sense copy1 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnc2 copy1 sense copy2 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -60,7 +64,7 @@ xnc7 copy6 sense copy7 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xnc8 copy7 sense copy8 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnc9 copy8 sense copy9 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnc10 copy9 sense VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncas compare bias_cascode compare_low VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncas compare bias_cascode compare_low VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * threshold amplifier, node threshold held at VREF
 * The compensation capacitor is an NMOS to VSS. As a PMOS to VIN it left inversion on ss at
@@ -106,6 +110,10 @@ xpfb fold_out fold fold_tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=
 xnfa fold_mirror fold_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnfb fold_out fold_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * compensation to VSS, as in the threshold amplifier
+* A quarter of the area the threshold amplifier's loop would take, so the fold settles within
+* about a microsecond of a short. Until the fold has lowered the threshold, the excess that
+* drives the comparison node and the catch on ss at -40 C (where the pass device gives only
+* 1.8 times the limit into a short) is small.
 xnfc VSS fold_out VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fold current, (2 VREF - VOUT) over 1.2 Mohm, none above VOUT = 2 VREF
@@ -199,13 +207,14 @@ xprg VSS rest_low rest rest sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 
 xpcl VSS rest_low compare compare sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 
 * short catch
-* A short leaves the comparison node's own excess current at under 1 uA, which slews the
-* node too slowly in the first microseconds. The catch copies the sensed current through a
-* stack of fifteen diode units, 1.5 times as long as the comparison copy's, against one copy
-* of xptk. Above 1.5 times the limit the excess is rectified by xpqd, scaled by 32 and capped
-* by xnql near 8 uA, and discharges the node. At and below the limit it carries nothing, so
-* the node's capacitor stays the dominant pole of the limit loop and of this path alike.
-* The threshold copy folds with the threshold, so the catch acts at 1.5 times the folded limit.
+* A short leaves the comparison node's own excess current at a few hundred nA, which slews
+* the node too slowly in the first microseconds. The catch copies the sensed current through
+* a stack of eleven diode units, 1.1 times as long as the comparison copy's, against one copy
+* of xptk. Above 1.1 times the limit the excess is rectified by xpqd, scaled by 64 and capped
+* by xnql near 6 uA, and discharges the node. At and below the limit it carries nothing, so
+* the node's capacitor stays the dominant pole of the limit loop. 1.1 times sits several
+* sigma of the two copies' mismatch above the limit.
+* The threshold copy folds with the threshold, so the catch acts at 1.1 times the folded limit.
 xnq1 catch_low sense catch1 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnq2 catch1 sense catch2 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnq3 catch2 sense catch3 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -218,7 +227,7 @@ xnq9 catch8 sense catch9 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 xnq10 catch9 sense catch10 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnq11 catch10 sense VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascoded like the comparison copy
-xnqc catch bias_cascode catch_low VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnqc catch bias_cascode catch_low VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The threshold copy is cascoded by an lvt PMOS on threshold_diode, so that its own wide
 * drain stays off the catch node, and the rectifier and its mirror are narrow and short:
 * the node swings a PMOS VSG on an excess of a few tens of nA, so its capacitance sets the
