@@ -3,6 +3,12 @@ Vismil mode-exit bench: quiescent test after a long hold, offset test, and a lat
 
 .param iload=1m
 
+* 1e12 ohm from every node to ground, at most 2 pA a node: with four regulators in one
+* matrix, nodes that carry almost no current at -40 C cut ngspice's steps so far that a run
+* on ss at -40 C (one version of the limit's catch) did not end in 15 minutes, where each
+* regulator alone ran in 8 s
+.option rshunt=1e12
+
 * four regulators, each on its own supply so that each inrush is read alone
 xquiet q_vin 0 q_vref q_vout q_tie q_off q_bias_ok q_trst_n vismil
 xoffset o_vin 0 o_vref o_vout o_tie o_off o_bias_ok o_trst_n vismil

@@ -32,13 +32,13 @@ xnpd2 pull_down bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.1
 xnpd3 cascode_mirror bias_n pull_mirror VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnpd4 pull_mirror bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* slew aid on the cascode gate
+* slew aid on the cascode gate, 0.5 pF of MIM from VOUT
 * When a short pulls VOUT down in 100 ns, the pair's 0.25 uA tail took about 2 us to pull the
 * wide cascode's gate down, and until then ISNS sat near VIN and the sense device sensed
-* too little. This NMOS turns on once ISNS stands a threshold above VOUT and pulls the gate to
-* VOUT at once. In regulation and in dropout ISNS is at or below VOUT, and with its source at
-* VOUT the body effect keeps it off.
-xnsa cascode_gate ISNS VOUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* too little. The capacitor carries VOUT's fall onto the gate, about half of it against the
+* gate's own 0.5 pF, and holds no charge at DC. An NMOS from the gate to VOUT, driven by
+* ISNS, did the same but hung ngspice's transient start-up on ss at -40 C.
+xcsa VOUT cascode_gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * sense cascode, own well on ISNS for the least VSG
 * wide, since it carries 0.6 mA at the limit with its gate no lower than the pair's tail
@@ -167,14 +167,18 @@ xpfk threshold fold_diode VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.2
 xpcmp VIN compare VIN VIN sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=37.7 pd=251 ps=273.5
 
 * LIM drive, mirrored 1:1 into the core's NMOS on X
+* w=4 l=2 like the replica xpr, which sets its rest
 xpl LIM compare lim_source VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LIM cap at 12 uA, twice the core's 6 uA tail, both copies of one bias
 * LIM needs only to outweigh the tail on X. Uncapped, a comparison node driven past that point
 * sank tens of uA from X, GATE went to VIN and the pass device shut off for microseconds, and
-* the current came back with a peak above the limit. At 12 uA, X moves at the tail's own rate.
-* 48 fingers of the bias diode's w=1, l=2
-xplc lim_source IBIAS_LIM VIN VIN sky130_fd_pr__pfet_01v8 w=48 l=2 nf=48 ad=6.96 as=7.25 pd=55.92 ps=57.21
+* the current came back above 1.5 times the limit on leaving offset test (ss at 85 C).
+* 48 fingers of the bias diode's w=1, l=2. Its gate is fed through one resistor unit, because
+* LIM's swing on this wide device's drain, coupled into IBIAS_LIM, stopped the transient of a
+* 1 ms VIN ramp on ss at -40 C ("timestep too small" at the bias core).
+xplc lim_source lim_cap_gate VIN VIN sky130_fd_pr__pfet_01v8 w=48 l=2 nf=48 ad=6.96 as=7.25 pd=55.92 ps=57.21
+xrlc IBIAS_LIM lim_cap_gate VSS sky130_fd_pr__res_high_po w=0.35 l=120
 xnl LIM LIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparison node rest
@@ -241,6 +245,8 @@ xpqm3 catch_mirror catch VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as
 xpqm4 catch_mirror catch VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnqd catch_mirror catch_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xnqm catch_sink catch_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=16 ad=1.16 as=1.31 pd=13.16 ps=14.8
-xnql compare bias_n catch_sink VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
+* w=2 l=2 fingers: as w=6 l=1 nf=6 it fell in a model bin with a negative saturation velocity
+* at -40 C, which the kit's parameter check rejects and ngspice, with the check off, ran anyway
+xnql compare bias_n catch_sink VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=16.32
 
 .ends ldo_limit
