@@ -1,4 +1,8 @@
 Vismil start-up bench: VIN ramps of 10 us and 1 ms from 0 V with trst_n open
+* 1e12 ohm from every node to ground, at most 2 pA a node: with two regulators in one matrix,
+* nodes that carry almost no current at -40 C cut ngspice's steps so far that a run on sf at
+* -40 C and 1.6 V did not end in 5 minutes; with the shunt it ends in 80 s
+.option rshunt=1e12
 .include circuits/vismil.spice
 
 .param iload=20m

@@ -574,21 +574,114 @@ below about 0.77 V at tt and 1.0 V on ff_cold the pass current swings between
 3 mA and 135 mA. Broken at LIM, the limit loop crosses unity again near 5 MHz
 to 6 MHz, where the core's X and GATE pole pair peaks its gain (-57 degrees
 at tt with VOUT near 1 V, -74 degrees on ss_cold near 0.4 V with 0.3 ohm
-ESR). A comparison capacitor four times larger moved the onset up to 1.18 V
-at tt, because the comparison node and the stage-2 Miller capacitor are two
-integrators in one loop. A 0.8 MHz filter on the LIM mirror's gate broke
-the limit loop bench's operating point. The rows that need a stable limit
-loop are open. The next step is a zero in the comparison node, or a resistive
-node with the Miller stage as the only integrator.
+ESR). Split stage by stage, the whole peak sits in the transfer from LIM to
+X. A comparison capacitor four times larger moved the onset up to 1.18 V at
+tt, because the comparison node and the stage-2 Miller capacitor are two
+integrators in one loop, and a 0.8 MHz filter on the LIM mirror's gate broke
+the limit loop bench's operating point.
+
+Fix: a damper from X to VSS, 60 kohm (two res_high_po units) in series with
+a pfet_01v8 capacitor, drawn in ldo_core. 30 kohm left ss_cold near dropout
+short of phase. The limit loop bench now finds the load for VOUT of 0.1 V to
+1.15 V at every corner and both ESR values; its least margin, gain margin
+and gain rise after crossover are in the README's protection table
+(run S). A fault that leaves the damper out is caught by the row on the
+gain's rise (``damper_left_out``).
+
+The bench's load search stopped 10.8 mV from 1.15 V on ss_hot after ten
+steps of false position, so the margin there had no figure; it now takes up
+to 16 steps.
 
 Slow catch on a short
 ~~~~~~~~~~~~~~~~~~~~~
 
-The comparison node rests at VIN and must slew down before LIM acts, so a
-0.1 ohm short draws 97 mA (ss_cold) to 236 mA (ff_hot) from VIN before the
-current settles at 27 mA to 50 mA, and leaving offset test or a late VREF
-draws 1.15 to 2.7 times the limit. Leaving quiescent test stays within 0.5
-times, since the soft start restarts there.
+The comparison node rested at VIN and had to slew about 1 V before LIM
+acted, so a 0.1 ohm short drew 97 mA (ss_cold) to 236 mA (ff_hot) from VIN
+for several microseconds, and leaving offset test or a late VREF drew 1.15
+to 2.7 times the limit.
+
+Fixes, each found on the short or mode-exit bench at five corners on the
+way:
+
+- The node rests on a replica of the LIM driver at a fourteenth of the NMOS
+  bias (11 nA to 28 nA in LIM at rest, short bench), so it follows the
+  driver's threshold at every corner. The model holds LIM at the level the
+  limit block sets at 1 mA, so the rest current is counted in the accuracy
+  rows.
+- A catch: a copy of the sensed current through a stack 1.1 times as long
+  as the comparison copy's, against a copy of the threshold, rectified and
+  scaled by 64, discharges the node above 1.1 times the folded limit.
+  At 1.5 times, then 1.2 times, it acted too late on ss_cold, where the
+  pass device gives only 1.8 times the limit into a short and ISNS cannot
+  follow VOUT below about 0.4 V, so the sensed current reads low.
+- The catch node swung a PMOS VSG on tens of nA and took about 1 us; a
+  cascode on the threshold copy and narrow, short rectifier devices bring
+  it near 0.4 us on ss_cold.
+- The sense cascode's gate took about 2 us to follow VOUT down after a
+  short, and ISNS sat near VIN meanwhile; 0.5 pF of MIM from VOUT to the
+  gate carries the fall across.
+- With the comparison copy's lvt cascode, the stack's top sat within 15 mV
+  of the comparison node on ss_cold while limiting, so the copy left
+  saturation and the catch, whose copy did not, fired at the limit itself
+  and cycled every few microseconds while a late VREF charged the output.
+  A standard-threshold w=1 l=2 cascode on a wider lvt bias diode holds the
+  top near 0.45 V.
+- Driven far past the point where LIM outweighs the core's 6 uA tail, the
+  node shut the pass device off for microseconds, and the current came
+  back at 1.61 times the limit on leaving offset test (ss_hot). LIM is
+  capped at 12 uA by a copy of the limit's bias.
+- The fold amplifier's capacitor is a quarter of its first size, so the
+  fold settles within about a microsecond of a short.
+
+Failures of the simulator met on the way: an NMOS from the cascode gate to
+VOUT, driven by ISNS, did the MIM capacitor's job but hung ngspice's
+transient start-up on ss at -40 C (a mismatch sample and the 1 ms start-up
+into 20 mA); the LIM cap's wide device, with its gate straight on
+IBIAS_LIM, stopped the 1 ms start-up on ss_cold with "timestep too small"
+at the bias core, so its gate is fed through one resistor unit; and the
+mode-exit deck, four regulators in one matrix, slowed to over 15 minutes on
+ss_cold with one version of the catch, where each regulator alone ran in
+8 s, so it sets a 1e12 ohm shunt on every node (at most 2 pA a node). A
+catch output device of w=6 l=1 nf=6 fell in a model bin with a negative
+saturation velocity at -40 C, which the kit's parameter check rejects and
+ngspice ran unchecked; it is now w=12 l=2 nf=6. The limit's bias diode xpb
+(w=4 l=2 nf=4) fails the same check on ss and ff; compared on ss at -40 C
+it carries 4.17 times one w=1 finger where 4 is meant, and it is left as
+it is.
+
+Limit over mismatch
+~~~~~~~~~~~~~~~~~~~
+
+The single w=1 um sense finger spread the limit at 1.1 V by about 10%
+(sigma, ten samples) and 45.8 mA to 76.8 mA over the crossings. The kit's
+model has it track the 1000-finger pass device only within -13% to +14%,
+where w=10 um in ten fingers tracks within 1.5%. The sense device is now ten
+fingers (1:100), and the copy into the comparison node is ten w=2 l=2 diode
+units in series (1:2400), with wide long threshold copies. Figures of the
+limit over mismatch and at the crossings are in the README (run S).
+Failures on the way, from the limit_point and dropout benches on the
+schematic while the sense was sized:
+
+- With the threshold mirror enlarged, the threshold loop oscillated; the
+  NMOS driver is degenerated by three resistor units and the diode has the
+  copies' W/L, with a 64/16 NMOS capacitor (62 to 70 degrees alone).
+- The threshold and fold amplifiers' PMOS capacitors to VIN left inversion
+  on ss_cold (-7.5 degrees and 17.5 degrees); NMOS capacitors to VSS give
+  62.2 degrees and 54.6 degrees.
+- Threshold units of w=2 l=16 needed so much VSG that in dropout the
+  comparison leg drew 554 nA and the dropout at 20 mA rose from 137 mV to
+  150 mV; units of w=16 l=8 leave it under 14 nA.
+- A stack of ten units carries about 16% less than a tenth of one unit, so
+  the diode has 200 units rather than 240.
+- An NMOS-to-NMOS copy in two stages needs a PMOS turnaround; the series
+  stack copies in one.
+
+The sense drain lets go at the dropout point: ISNS sits 213 mV to 368 mV
+below VOUT in dropout at 20 mA, so the sensed current falls and the limit
+cannot act falsely there. The comparison current in that state stays 15.9%
+(ff_hot) to 38.5% (ss_cold) below the threshold, which is the margin to a
+false limit (dropout bench with the comparison leg printed, at commit
+77a795c, before the catch went in).
 
 Limit design notes
 ~~~~~~~~~~~~~~~~~~
@@ -598,15 +691,8 @@ w=4 um and a w=1 um device sit in different model bins and copied 2:1 wrong.
 A long pfet_01v8 needs about 1 V of VSG, so the LIM driver is an lvt device.
 A pull-down offset held ISNS 11 mV off VOUT and moved the limit by 10%, and a
 matching stack on the amplifier's other side brings it within 0.5 mV. The
-240:1 copy of the sensed current is cascoded, since its drain followed VIN
-and DIBL moved the ratio by about 10% from 1.6 V to 1.8 V. With VOUT below
+copy of the sensed current is cascoded, since its drain followed VIN and
+DIBL moved the ratio by about 10% from 1.6 V to 1.8 V. With VOUT below
 ground the fold wiped out the threshold, so the fold is clamped at about
 0.25 uA. The comparison capacitor goes to VIN, because to VSS the pass
 current's ripple on VIN closed a second path near 7 MHz.
-
-The limit at VOUT 1.1 V spreads from 45.8 mA to 76.8 mA over the crossings
-(sf at 85 C and 1.98 V with passives high, fs at -40 C and 1.6 V with passives
-low), just outside 45 mA to 75 mA. The kit's model has the single w=1 um sense
-finger track the 1000-finger pass device only within -13% to +14%, where a
-w=2 um, nf=2 device tracks within 7% and w=10 um, nf=10 within 1.5%. A wider
-sense device, with the limit's mirror rescaled, is the mend.

@@ -219,8 +219,8 @@ by hand and from the kit's model files.
      - oscillation while limiting
      - The comparison node is the limit loop's dominant pole, and the loop
        acts on X.
-     - rows ``limit_loop_margin`` and ``short_gate_ripple``, both open: the
-       loop still crosses unity near 5 MHz through the core's X and GATE pair
+     - rows ``limit_loop_margin`` and ``short_gate_ripple``; the crossing
+       near 5 MHz through the core's X and GATE pair is the next finding's
    * - A threshold of an NMOS VGS over a resistor spreads 1.67 times, and
        a fold tied to IBIAS moves with temperature, so start-up into a 20 mA
        constant-current load stalled on ss_hot.
@@ -243,6 +243,60 @@ by hand and from the kit's model files.
      - rows ``thermal_trip``, ``thermal_hysteresis``,
        ``thermal_shutdown_off`` and ``thermal_restart``; fault
        ``thermal_hysteresis_open``
+   * - While limiting, the limit loop passes through the core's X and GATE
+       pair, and its gain rises about 21 dB near 5 MHz, all of it in the
+       transfer from LIM to X: -57 degrees at tt near 1 V, -74 degrees on
+       ss_cold near 0.4 V with 0.3 ohm ESR, and a transient overload swung
+       the VIN current by 63 mA to 188 mA peak to peak.
+     - oscillation while limiting
+     - A damper on X, 60 kohm and a pfet_01v8 capacitor, drawn in ldo_core;
+       the comparison node stays dominant, crossing at three times the
+       Miller zero or more.
+     - rows ``limit_loop_margin``, ``limit_loop_gain_margin``,
+       ``limit_loop_regain`` (VOUT 0.1 V to 1.15 V, ESR 0 and 0.3 ohm),
+       ``overload_limiting``, ``overload_ripple``,
+       ``overload_release_peak``, ``gain_margin``,
+       ``gain_margin_test_mode``, ``loop_regain`` and
+       ``loop_regain_test_mode``; fault ``damper_left_out``; run S
+   * - The comparison node rested at VIN and slewed about 1 V before LIM
+       acted: a 0.1 ohm short drew 97 mA to 230 mA, and leaving offset test
+       or a late VREF 1.15 to 2.7 times the limit.
+     - a tester or a faulty load sees 2 to 4 times the limit
+     - The node rests on a replica of the LIM driver; a catch above 1.1
+       times the folded limit discharges it; a MIM capacitor carries VOUT's
+       fall onto the sense cascode's gate; LIM is capped at twice the core's
+       tail.
+     - rows ``short_peak_current``, ``offset_exit_current``,
+       ``late_vref_current``, ``short_settled_current``,
+       ``short_gate_ripple`` and ``fold_current``; run S
+   * - Rows that misdescribed or missed what they name: the shutdown row
+       blamed ss_hot alone, the limit at the crossings stood only in the
+       notes, the short's recovery peak was judged by nothing, and start-up
+       into a constant-current load lacked fs at 85 C.
+     - figures unguarded or misdescribed
+     - The shutdown's pending reason names its three conditions; rows of
+       the project's own for the others.
+     - signoff/pending; rows ``limit_current_crossings`` and
+       ``startup_constant_current_fs_hot`` in signoff/crossings.toml, and
+       ``short_recovery_peak``; run S
+   * - A rest placed once near the LIM driver's threshold leaves current on
+       X: 1 uA moves VOUT by about 28 mV, and no fixed rest serves both fs
+       at 85 C and sf at -40 C.
+     - breaks the 2.5% window at fs and 85 C
+     - The rest is set by a replica of the driver at a fourteenth of the
+       NMOS bias, 11 nA to 28 nA in LIM by corner, and the model holds LIM
+       at that rest.
+     - rows ``vout_accuracy`` and ``model_agreement``; ``lim_rest_na`` of
+       the short bench; run S
+   * - The limit rows judged the nominal circuit only; ten samples gave the
+       limit at 1.1 V from 50.7 mA to 76.3 mA (sigma about 10%), with the
+       single w=1 um sense finger the main term.
+     - the limit leaves its window on some parts
+     - A ten-finger sense device at 1:100, a copy through a stack of ten
+       diode units, and wide long threshold copies.
+     - rows ``limit_current_samples`` (100 samples, every corner) and
+       ``limit_current_spread`` (sigma over mean); fault
+       ``limit_threshold_doubled``; run S
    * - A threshold of VREF over a 240 kohm resistor draws 2.5 uA from VREF,
        which arrives through 1 kohm, so VOUT moves by 5 mV.
      - shifts the main figure

@@ -28,7 +28,7 @@ controller enters either mode only after a 24-bit frame with the right key.
    +-----+------+  IBIAS  +---------------------------+  GATE  +---------------+
    |  ldo_bias  |-------->|  ldo_core                 |------->| ldo_pass      |---+--> VOUT
    | beta mult. |         |  stage 1: lvt pair + SS   |        | pfet_01v8     |   |    1 uF + ESR
-   | start-up   |  VREF ->|  stage 2: NMOS CS, P load |        | sense finger  |   |    0.1 to 20 mA
+   | start-up   |  VREF ->|  stage 2: NMOS CS, P load |        | sense 1:100   |   |    0.1 to 20 mA
    +--+---+--+--+         |  Rc1, Rc2 + shunt, Cc     |        +-------+-------+   |
       |   |  |           |  sense 1/1000, OFF switch |<-- FB          | ISNS      |
       |   |  |           |  LIM pull-down on X       |<-- LIM         v           |
