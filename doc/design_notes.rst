@@ -595,59 +595,57 @@ to 16 steps.
 Slow catch on a short
 ~~~~~~~~~~~~~~~~~~~~~
 
-The comparison node rested at VIN and had to slew about 1 V before LIM
-acted, so a 0.1 ohm short drew 97 mA (ss_cold) to 236 mA (ff_hot) from VIN
-for several microseconds, and leaving offset test or a late VREF drew 1.15
-to 2.7 times the limit.
+The comparison node rests at VIN and must slew about 1 V before LIM acts,
+so a 0.1 ohm short draws from VIN several times the limit for a few
+microseconds, and leaving offset test or a late VREF draws up to about 2.5
+times the limit (figures in the README, run S). Three attempts, each found
+on the short and mode-exit benches at five corners, met the three rows
+there and were withdrawn, because each made an ngspice transient at -40 C
+run for 10 to 30 minutes or more (records in runs/quick_catch). The rows
+stay open as out of reach in this design.
 
-Fixes, each found on the short or mode-exit bench at five corners on the
-way:
+What the attempts built, for the next one:
 
-- The node rests on a replica of the LIM driver at a fourteenth of the NMOS
-  bias (11 nA to 28 nA in LIM at rest, short bench), so it follows the
-  driver's threshold at every corner. The model holds LIM at the level the
-  limit block sets at 1 mA, so the rest current is counted in the accuracy
-  rows.
+- The node rested on a replica of the LIM driver at a fourteenth of the
+  NMOS bias (11 nA to 28 nA in LIM at rest, short bench), so it followed
+  the driver's threshold at every corner, and the model held LIM at that
+  rest (which the model deck model/decks/limit.sp still reads).
 - A catch: a copy of the sensed current through a stack 1.1 times as long
   as the comparison copy's, against a copy of the threshold, rectified and
-  scaled by 64, discharges the node above 1.1 times the folded limit.
-  At 1.5 times, then 1.2 times, it acted too late on ss_cold, where the
-  pass device gives only 1.8 times the limit into a short and ISNS cannot
+  scaled by 64, discharged the node above 1.1 times the folded limit. At
+  1.5 times, then 1.2 times, it acted too late on ss_cold, where the pass
+  device gives only 1.8 times the limit into a short and ISNS cannot
   follow VOUT below about 0.4 V, so the sensed current reads low.
 - The catch node swung a PMOS VSG on tens of nA and took about 1 us; a
-  cascode on the threshold copy and narrow, short rectifier devices bring
-  it near 0.4 us on ss_cold.
+  cascode on the threshold copy and narrow, short rectifier devices
+  brought it near 0.4 us on ss_cold.
 - The sense cascode's gate took about 2 us to follow VOUT down after a
-  short, and ISNS sat near VIN meanwhile; 0.5 pF of MIM from VOUT to the
-  gate carries the fall across.
+  short, with ISNS near VIN meanwhile. An NMOS from the gate to VOUT,
+  driven by ISNS, fixed it and hung the mismatch bench on ss_cold; 0.5 pF
+  of MIM from VOUT to the gate did the same without a DC path.
 - With the comparison copy's lvt cascode, the stack's top sat within 15 mV
   of the comparison node on ss_cold while limiting, so the copy left
-  saturation and the catch, whose copy did not, fired at the limit itself
-  and cycled every few microseconds while a late VREF charged the output.
-  A standard-threshold w=1 l=2 cascode on a wider lvt bias diode holds the
-  top near 0.45 V.
+  saturation and the catch fired at the limit itself. A standard-threshold
+  cascode on a wider lvt bias diode held the top near 0.45 V.
 - Driven far past the point where LIM outweighs the core's 6 uA tail, the
   node shut the pass device off for microseconds, and the current came
-  back at 1.61 times the limit on leaving offset test (ss_hot). LIM is
-  capped at 12 uA by a copy of the limit's bias.
-- The fold amplifier's capacitor is a quarter of its first size, so the
-  fold settles within about a microsecond of a short.
+  back at 1.61 times the limit on leaving offset test (ss_hot); a cap of
+  LIM at 12 uA mended it, and with its gate straight on IBIAS_LIM it
+  stopped the 1 ms start-up on ss_cold with "timestep too small" at the
+  bias core.
+- A catch output of w=6 l=1 nf=6 fell in a model bin with a negative
+  saturation velocity at -40 C, which the kit's parameter check rejects
+  and ngspice, with the check off, ran anyway. The limit's bias diode xpb
+  (w=4 l=2 nf=4) fails the same check on ss and ff; compared on ss at
+  -40 C it carries 4.17 times one w=1 finger where 4 is meant, and it is
+  left as it is.
 
-Failures of the simulator met on the way: an NMOS from the cascode gate to
-VOUT, driven by ISNS, did the MIM capacitor's job but hung ngspice's
-transient start-up on ss at -40 C (a mismatch sample and the 1 ms start-up
-into 20 mA); the LIM cap's wide device, with its gate straight on
-IBIAS_LIM, stopped the 1 ms start-up on ss_cold with "timestep too small"
-at the bias core, so its gate is fed through one resistor unit; and the
-mode-exit deck, four regulators in one matrix, slowed to over 15 minutes on
-ss_cold with one version of the catch, where each regulator alone ran in
-8 s, so it sets a 1e12 ohm shunt on every node (at most 2 pA a node). A
-catch output device of w=6 l=1 nf=6 fell in a model bin with a negative
-saturation velocity at -40 C, which the kit's parameter check rejects and
-ngspice ran unchecked; it is now w=12 l=2 nf=6. The limit's bias diode xpb
-(w=4 l=2 nf=4) fails the same check on ss and ff; compared on ss at -40 C
-it carries 4.17 times one w=1 finger where 4 is meant, and it is left as
-it is.
+Two benches keep a 1e12 ohm shunt on every node (at most 2 pA a node),
+added while the attempts ran: the mode-exit deck (four regulators in one
+matrix) ran over 15 minutes on ss_cold and the start-up deck (two) over 5
+minutes on sf at -40 C, where each regulator alone ran in 8 s. The next
+attempt should first find the node that starves ngspice's steps at -40 C
+with the catch in.
 
 Limit over mismatch
 ~~~~~~~~~~~~~~~~~~~

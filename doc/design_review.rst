@@ -262,13 +262,14 @@ by hand and from the kit's model files.
        acted: a 0.1 ohm short drew 97 mA to 230 mA, and leaving offset test
        or a late VREF 1.15 to 2.7 times the limit.
      - a tester or a faulty load sees 2 to 4 times the limit
-     - The node rests on a replica of the LIM driver; a catch above 1.1
-       times the folded limit discharges it; a MIM capacitor carries VOUT's
-       fall onto the sense cascode's gate; LIM is capped at twice the core's
-       tail.
-     - rows ``short_peak_current``, ``offset_exit_current``,
-       ``late_vref_current``, ``short_settled_current``,
-       ``short_gate_ripple`` and ``fold_current``; run S
+     - Open. Three attempts (a rest on a replica of the LIM driver, a catch
+       above 1.1 times the folded limit, a MIM capacitor onto the sense
+       cascode's gate, LIM capped at twice the core's tail) met the rows at
+       five corners and were withdrawn, because ngspice's transients at
+       -40 C no longer finished (design notes, runs/quick_catch).
+     - rows ``short_peak_current``, ``offset_exit_current`` and
+       ``late_vref_current``, in signoff/pending; ``short_settled_current``,
+       ``short_gate_ripple`` and ``fold_current`` met; run S
    * - Rows that misdescribed or missed what they name: the shutdown row
        blamed ss_hot alone, the limit at the crossings stood only in the
        notes, the short's recovery peak was judged by nothing, and start-up
@@ -283,9 +284,9 @@ by hand and from the kit's model files.
        X: 1 uA moves VOUT by about 28 mV, and no fixed rest serves both fs
        at 85 C and sf at -40 C.
      - breaks the 2.5% window at fs and 85 C
-     - The rest is set by a replica of the driver at a fourteenth of the
-       NMOS bias, 11 nA to 28 nA in LIM by corner, and the model holds LIM
-       at that rest.
+     - No rest is placed: the node rests at VIN and LIM carries nothing at
+       rest. The replica rest of the attempts (11 nA to 28 nA in LIM) went
+       out with them; the model reads LIM at rest from the limit block.
      - rows ``vout_accuracy`` and ``model_agreement``; ``lim_rest_na`` of
        the short bench; run S
    * - The limit rows judged the nominal circuit only; ten samples gave the
