@@ -341,8 +341,11 @@ Vismil limits its output current with foldback and turns the pass device off
 above about 150 C of die temperature. Both act through the same force-off
 path and soft start as quiescent test. The kit's models have no
 self-heating, so the shutdown reacts to the temperature that a testbench
-sets. Figures are from run G (`.ci/run` of commit 7381525 on a clean clone)
-unless a bench is named. Run Q drew the curves (stamped in each picture).
+sets. Figures are from run S (`.ci/run` of commit 3574258 on a clean clone)
+unless a bench is named. Run T (the overload and foldback steps of
+`make plots` at commit db06e09, the same circuit) drew the overload and
+foldback curves, and run Q the constant-current start-up (stamped in each
+picture).
 
 .. list-table::
    :header-rows: 1
@@ -352,11 +355,29 @@ unless a bench is named. Run Q drew the curves (stamped in each picture).
      - Value
      - Conditions
    * - Current limit
-     - 55.2 mA to 60.3 mA
+     - 51.4 mA to 62.2 mA
      - VOUT forced to 1.1 V, five corners
+   * - Current limit over mismatch
+     - 49.5 mA to 66.2 mA, sigma 1.7% to 2.1% of the mean
+     - VOUT 1.1 V, 100 samples at each of five corners
+   * - Current limit at the crossings
+     - 49.9 mA to 61.6 mA
+     - VOUT 1.1 V, sf and fs at the supply and temperature ends
+   * - Current at VOUT 0 V (fold)
+     - 38.5 mA to 53.1 mA
+     - five corners
    * - Settled current into a 0.1 ohm short
-     - 41.7 mA to 50.0 mA (85.7 mA on ss_cold, open)
+     - 38.9 mA to 53.6 mA
      - after 200 us, five corners
+   * - Peak VIN current in a 0.1 ohm short
+     - 97.8 mA to 237.3 mA (open)
+     - after the first 2 us, five corners
+   * - Limit loop phase margin
+     - 54.2 degrees least
+     - VOUT 0.1 V to 1.15 V, ESR 0 and 0.3 ohm
+   * - VIN current ripple in an overload
+     - 0.26 mA peak to peak at most
+     - load switched in 1 us, held 200 us near 1 V, 0.5 V and 0 V
    * - Thermal shutdown, rising temperature
      - 148.9 C to 159.6 C
      - VIN 1.6 V and 1.98 V, tt, ss and ff
@@ -364,33 +385,40 @@ unless a bench is named. Run Q drew the curves (stamped in each picture).
      - 25.0 C to 26.5 C
      - VIN 1.6 V and 1.98 V, tt, ss and ff
    * - VOUT after start-up into 20 mA constant current
-     - 1.1965 V to 1.1972 V
+     - 1.1965 V to 1.1973 V
      - 10 us and 1 ms VIN ramps, five corners
    * - Peak VIN current leaving quiescent test
-     - 0.24 to 0.49 times the limit
+     - 0.22 to 0.51 times the limit
      - after VOUT has decayed to ground, 12 kohm and 1 uF
+   * - Peak VIN current leaving offset test
+     - 1.02 to 2.95 times the limit (open)
+     - after the first 2 us, 100 uA and 20 mA
    * - Output capacitance, total
      - 0.47 uF to 2.2 uF
-     - ESR 0 to 0.3 ohm; least margin 52.8 degrees
+     - ESR 0 to 0.3 ohm; least margin 52.1 degrees
 
-The limit is sensed by one more finger of the pass array, whose drain a
-cascode holds at VOUT. The threshold is VREF over a res_high_po resistor,
-and below VOUT of 1.2 V a fold current, (2 VREF - VOUT) over a matched
-resistor, lowers it, so that the current at VOUT 0 V stays above a 20 mA
-load's demand. VREF drives gates only.
+The limit is sensed by ten more fingers of the pass array (1:100), whose
+drains a cascode holds at VOUT, and the sensed current is copied into the
+comparison node through a stack of ten diode units (1:2400). The threshold
+is VREF over a res_high_po resistor, and below VOUT of 1.2 V a fold current,
+(2 VREF - VOUT) over a matched resistor, lowers it, so that the current at
+VOUT 0 V stays above a 20 mA load's demand. VREF drives gates only.
 
 .. image:: foldback.png
    :alt: VOUT against output current with VOUT forced from 1.2 V to 0 V
 
-The foldback curve above comes from run Q. The limit loop is not yet stable
-over the whole fold: below about 0.77 V at tt and 1.0 V on ff_cold the output
-current swings between a few mA and about 135 mA, and broken at LIM the loop
-crosses unity again near 5 MHz with no margin (rows ``limit_loop_margin`` and
-``fold_below_limit``, open). On a short the comparison node must first slew
-from VIN, so the VIN current peaks at 97 mA to 236 mA before it settles, and
-leaving offset test or a VREF 200 us late draws up to 2.7 times the limit
+A damper on the core's node X holds its X and GATE pole pair down in every
+state, so the limit loop keeps at least 54.2 degrees and 14.0 dB over the
+whole fold, and an overload settles without ripple:
+
+.. image:: overload.png
+   :alt: VIN current and VOUT as an overload is switched on, held and released
+
+On a short the comparison node must first slew from VIN, so the VIN current
+peaks at 97.8 mA to 237.3 mA for a few microseconds before it settles, and
+leaving offset test or a VREF 200 us late draws up to 2.95 times the limit
 (open rows). Leaving quiescent test restarts the soft start and stays within
-half the limit.
+about half the limit.
 
 .. image:: startup_cc.png
    :alt: VOUT as VIN ramps from 0 V into a 20 mA constant-current load
@@ -401,9 +429,9 @@ resistor, so the sheet resistance cancels. A comparator whose tripped state
 un-shorts three more units sets the hysteresis. At 175 C from the cool state
 the pass gate reaches VIN (tt and ff_hot), and VOUT then rests where the off
 pass device's leakage meets the load, 0.39 V at tt and 0.55 V on ff_hot with
-1 mA (thermal_shutdown bench). The ss_hot run at 175 C finds no operating
+1 mA (thermal_shutdown bench). The ss runs at 175 C find no operating
 point (open row). Released at 85 C from the tripped state, VOUT returns to
-1.1996 V to 1.1997 V with a peak VIN current of 20.7 mA to 21.7 mA.
+1.1996 V to 1.1997 V with a peak VIN current of 20.8 mA to 21.9 mA.
 
 A VIN step from 1.98 V to 1.6 V in 1 us at 10 mA dips VOUT by 21.8 mV to
 26.5 mV, to 1.171 V on ss_cold, and the step back overshoots by 7.5 mV to
@@ -451,13 +479,10 @@ to VIN.
 Not in this datasheet
 ---------------------
 
-- The limit loop oscillates over part of the fold and is slow to catch a
-  short (Protection). The limit at VOUT 1.1 V reaches 45.8 mA and 76.8 mA
-  at two crossings (limit bench's DC sweep before it became a ramp), just
-  outside 45 mA to 75 mA, because the single sense finger tracks the pass
-  array only within -13% to +14% in the kit's model.
-- The bias, pass device, divider and switches are not drawn. Their figures
-  carry estimated wire loads, and the extraction of ldo_core holds
+- The limit is slow to catch a short, to leave offset test and to meet a
+  late VREF (Protection): those three rows are open.
+- The bias, pass device, divider, switches, limit and thermal blocks are not
+  drawn. Their figures carry estimated wire loads, and the extraction of ldo_core holds
   capacitance only, not wire resistance.
 - Supply rejection is a curve only, with no limit behind it. The line
   transient is given from a run but gates nothing.

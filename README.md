@@ -142,32 +142,57 @@ degrees.
 ### Protection and power-up
 
 A foldback current limit (ldo_limit) and a thermal shutdown (ldo_thermal)
-sit beside the drawn core as schematic blocks. The force-off path now also
-holds the pass device off until BIAS_OK rises, and the loop's reference
-ramps up over about 0.3 ms whenever that path releases. These figures come
-from run G, the `.ci/run` of commit 7381525 on a clean clone, where every
-locked row above holds with both blocks in (ground current at tt 35.5 uA,
-dropout 113.9 mV to 178.3 mV, least normal-mode margin 65.9 degrees).
+sit beside the drawn core as schematic blocks. The force-off path also holds
+the pass device off until BIAS_OK rises, and the loop's reference ramps up
+over about 0.3 ms whenever that path releases. A damper on X (60 kohm and a
+pfet_01v8 capacitor, drawn in ldo_core) keeps the core's X and GATE pair
+from peaking in every state, limiting included. The limit senses through
+ten fingers of the pass array (1:100) and copies the sensed current through
+a stack of ten diode units. These figures come from run S, the `.ci/run` of
+commit 3574258 on a clean clone (20 min 24 s on 8 cores), where every
+locked row holds (ground current at tt 36.5 uA, dropout 113.8 mV to
+178.3 mV, least normal-mode margin 64.4 degrees, least gain margin 29.5 dB
+in normal mode and 27.5 dB in offset test). The overload and foldback curves
+in doc/datasheet.rst come from run T, the overload and foldback steps of
+`make plots` at commit db06e09 (same circuit).
 
 | Row (project's own) | Limit | Result, five corners |
 |---|---|---|
-| Start-up peak, 10 us and 1 ms ramps, 100 uA and 20 mA | 1.17 V to 1.23 V | 1.197 V to 1.202 V (1.2325 V before, ss_cold, 1 ms) |
-| VOUT after start-up into 20 mA constant current | 1.17 V to 1.23 V | 1.1965 V to 1.1972 V |
-| Phase margin at 0.47 uF and 2.2 uF | 45 deg min | 52.8 deg (ff_cold, 2.2 uF, 100 uA) |
-| Limit at VOUT 1.1 V | 45 mA to 75 mA | 55.2 mA to 60.3 mA |
+| Start-up peak, 10 us and 1 ms ramps, 100 uA and 20 mA | 1.17 V to 1.23 V | 1.1965 V to 1.2018 V |
+| VOUT after start-up into 20 mA constant current | 1.17 V to 1.23 V | 1.1965 V to 1.1973 V; 1.1947 V to 1.1956 V at fs, 85 C, 1.6 V (crossings) |
+| Phase margin at 0.47 uF and 2.2 uF | 45 deg min | 52.1 deg (ff_cold, 2.2 uF, 100 uA) |
+| Gain margin, normal mode and offset test | 10 dB min | 29.5 dB and 27.5 dB |
+| Limit at VOUT 1.1 V | 45 mA to 75 mA | 51.4 mA to 62.2 mA |
+| Limit at VOUT 1.1 V, 100 mismatch samples a corner | 45 mA to 75 mA | 49.5 mA to 66.2 mA |
+| Limit's sigma over its mean | 3% max | 1.69% to 2.14% (about 10% before) |
+| Limit at VOUT 1.1 V at the six crossings | 45 mA to 75 mA | 49.9 mA to 61.6 mA (45.8 mA to 76.8 mA before) |
+| Limit loop phase margin, VOUT 0.1 V to 1.15 V, ESR 0 and 0.3 ohm | 45 deg min | 54.2 deg (ss_hot, 0.1 V; -57 deg at tt and -74 deg on ss_cold before) |
+| Limit loop gain margin, same points | 10 dB min | 14.0 dB (ss_cold, 0.6 V) |
+| Limit loop gain after crossover, highest | -10 dB max | -73.1 dB (tt, 0.6 V) |
+| VIN current ripple in an overload held near 1 V, 0.5 V and 0 V | 2.25 mA max | 0.26 mA (63 mA to 188 mA peak to peak before) |
+| VOUT while the overload is held | 1.15 V max | 0.04 V to 1.10 V |
+| VOUT peak after the overload is released | 1.17 V to 1.23 V | 1.2089 V to 1.2122 V |
+| Settled current into a 0.1 ohm short | 25 mA to 75 mA | 38.9 mA to 53.6 mA |
+| GATE ripple over the short's last 100 us | 10 mV max | 0.004 mV |
+| VOUT after a short is released, and its peak | 1.17 V to 1.23 V | 1.1989 V to 1.1997 V, peak 1.2101 V to 1.2115 V |
+| Fold current at VOUT 0 V | 25 mA min | 38.5 mA to 53.1 mA |
 | Thermal trip, VIN 1.6 V and 1.98 V | 140 C to 165 C | 148.9 C to 159.6 C |
 | Thermal hysteresis | 15 C to 30 C | 25.0 C to 26.5 C |
-| VOUT after a restart at 85 C | 1.17 V to 1.23 V | 1.1996 V to 1.1997 V, peak VIN current 20.7 mA to 21.7 mA |
-| Peak VIN current leaving quiescent test after a long hold | 1.5 times the limit | 0.24 to 0.49 times (162 mA at tt before) |
-| Settled current into a 0.1 ohm short | 25 mA to 75 mA | 41.7 mA to 50.0 mA, 85.7 mA on ss_cold (open) |
+| VOUT after a restart at 85 C | 1.17 V to 1.23 V | 1.1996 V to 1.1997 V, peak VIN current 20.8 mA to 21.9 mA |
+| Peak VIN current leaving quiescent test after a long hold | 1.5 times the limit | 0.22 to 0.51 times |
+| Peak VIN current after the first 2 us of a 0.1 ohm short | 67.5 mA max | 97.8 mA to 237.3 mA (open) |
+| Peak VIN current leaving offset test | 1.5 times the limit | 1.02 to 2.95 times (open) |
+| Peak VIN current after a VREF 200 us late | 1.5 times the limit | 0.84 to 2.12 times (open) |
 
-The limit loop is not finished. Below about 0.77 V at tt and 1.0 V on ff_cold
-it oscillates, it catches a short only after several microseconds (97 mA to
-236 mA from VIN), and leaving offset test or a late VREF draws up to 2.7 times
-the limit. Those rows, and the shutdown at 175 C on ss_hot, whose operating
-point fails, are listed in signoff/pending with their figures, so the
-configuration ends SIGNOFF OPEN. doc/datasheet.rst gives the protection
-section and doc/design_notes.rst the failures met.
+The comparison node still rests at VIN, so the limit catches a short only
+after a few microseconds, and leaving offset test or a late VREF draws up to
+2.95 times the limit. Three attempts at a quicker catch met those rows at
+the five corners and were withdrawn, because with them ngspice's transients
+at -40 C no longer finished (doc/design_notes.rst, runs/quick_catch). Those
+rows stay in signoff/pending as out of reach in this design, beside the
+shutdown at 175 C on ss, whose operating point fails, so the configuration
+ends SIGNOFF OPEN. doc/datasheet.rst gives the protection section and
+doc/design_notes.rst the failures met.
 
 ### Controller layout
 
