@@ -22,10 +22,10 @@ error amplifier ldo_core runs from its extracted layout (capacitance only),
 while the bias, pass device, divider and switches run from their schematics
 with junction areas and estimated wire loads. "Schematic" means that ldo_core
 runs from its schematic too, and "model" means the Python accuracy model.
-The table comes from run D, `make test` at commit 0ec947a, which ends
-SIGNOFF PASS on all three configurations in signoff/. The curves come from
-run P, `make plots` at commit da1788d, and each PNG names its run under the
-plot.
+The table comes from run V, the `.ci/run` of commit b7bc033 on a clean
+clone, in which every locked row holds. The curves come from run P,
+`make plots` at commit da1788d, unless their passage names a later run, and
+each PNG names its run under the plot.
 
 Pins
 ----
@@ -167,8 +167,12 @@ In offset test the divider is disconnected from the feedback input and VOUT
 is tied to it, so VOUT minus VREF reads the error amplifier's offset
 directly. A bleed of about 50 uA loads VOUT in this mode, so the reading
 holds with no external load at 85 C. In quiescent test the stage-2 source
-is opened and the pass gate is pulled to VIN, so the current drawn from VIN
-is that of the bias, the amplifier and the switches.
+is opened and the pass gate is pulled to VIN. Within 45 us of entry, while
+VOUT is still above 1.15 V, the current drawn from VIN is that of the bias,
+the amplifier, the protection blocks and the switches. Once VOUT has decayed,
+the off pass device's leakage into VOUT adds to the reading, and at ff and
+85 C it is then above 50 uA, which fails the project's quiescent-test limit.
+The function bench reads the early window only.
 
 Electrical characteristics
 --------------------------
@@ -208,10 +212,11 @@ Phase margin against load
 .. image:: phase_margin.png
    :alt: Phase margin from no external load to 20 mA at the five corners
 
-From 100 uA upward the least margin is 65.9 degrees (ff_cold, 100 uA,
-ESR 0). Below the specified minimum load the margin falls, to 28.8 degrees
+From 100 uA upward the least margin is 64.4 degrees (ss_cold, 20 mA,
+ESR 0). Below the specified minimum load the margin falls, to 29.3 degrees
 on ss_cold with the divider's 10 uA alone, so the 100 uA minimum load must
-be kept in normal mode.
+be kept in normal mode. The curve comes from run W, the phase-margin step of
+`make plots` at commit 98c7f81.
 
 Dropout
 ~~~~~~~
@@ -219,8 +224,9 @@ Dropout
 .. image:: dropout.png
    :alt: VOUT against VIN at 20 mA through dropout
 
-At 20 mA, VOUT falls 2% below its value at VIN 1.8 V when VIN reaches
-1.353 V on ss_cold, a dropout of 181 mV, the largest of the five corners.
+At 20 mA the dropout, where VOUT falls 2% below its value at VIN 1.8 V, is
+largest on ss_cold: 178 mV in run V, and 181 mV on the curve, which comes
+from run P.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -436,7 +442,8 @@ point (open row). Released at 85 C from the tripped state, VOUT returns to
 A VIN step from 1.98 V to 1.6 V in 1 us at 10 mA dips VOUT by 21.8 mV to
 26.5 mV, to 1.171 V on ss_cold, and the step back overshoots by 7.5 mV to
 8.1 mV (line_step bench at commit 8d135e8, five corners). In dropout at
-20 mA the ground current is 112 uA to 199 uA (dropout bench, run G).
+20 mA, VOUT 2% low, the ground current is 407 uA (ss_cold) to 668 uA
+(ff_hot), 560 uA at tt (dropout bench, run V).
 
 Test controller
 ---------------

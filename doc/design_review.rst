@@ -191,6 +191,12 @@ documents and the runs disagreed.
      - The datasheet says 30 draws at five corners, and ``make spread``
        checks the model's offset sigma against the 50-sample run at tt.
      - ``make spread``; the datasheet's wording
+   * - Read after VOUT decays, quiescent test adds the off pass device's
+       leakage, above 50 uA at ff and 85 C.
+     - misleads a test limit
+     - The datasheet gives the window and states the decayed case as
+       failing.
+     - ``quiescent_test_entry`` reads the window only
 
 Protection
 ----------

@@ -89,55 +89,57 @@ always powers up in normal mode.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `make test` at commit
-0ec947a on 2026-12-25 (run D), which ends SIGNOFF PASS on all three
-configurations in signoff/. In every row of signoff/vismil.toml the error
-amplifier ldo_core is simulated from its extracted layout (capacitance only),
-and the bias, pass device, divider and switches from their schematics with
-junction areas and estimated wire loads. The table tags these figures
-"extracted core". signoff's own table prints "met on the schematic" for
-them, because not every block is drawn, and signoff/pending keeps that as a
-row of the tool's. The typical corner is tt (VIN 1.8 V, 27 C), and the worst
+Every figure in the table below comes from one whole sign-off run, the `.ci/run` of
+commit b7bc033 on a clean clone on 2026-12-26 (run V). In it every locked row
+holds, crossings.toml and ldo_core.toml end SIGNOFF PASS, and vismil.toml
+ends SIGNOFF OPEN on the four rows of the project's own that signoff/pending
+lists (Protection and power-up, below). In every row of signoff/vismil.toml
+the error amplifier ldo_core is simulated from its extracted layout
+(capacitance only), and the other blocks from their schematics with junction
+areas and estimated wire loads. The table tags these figures "extracted
+core". signoff's own table prints "met on the schematic" for them, because
+not every block is drawn, and `make netlists` checks which core each run
+simulated. The typical corner is tt (VIN 1.8 V, 27 C), and the worst
 case is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot, with 30 or 50
 mismatch samples where the row asks for them. doc/datasheet.rst holds the
 full electrical table, the pins and the datasheet's curves.
 
 | Row | Limit | tt | Worst over the corners | Source |
 |---|---|---|---|---|
-| Offset sigma, 50 samples | 2 mV max (stretch 1.2 mV) | 1.16 mV | | extracted core |
-| Test-mode offset against the mismatch bench | 0.5 mV max | 0.21 mV | | extracted core |
-| VOUT at 1 mA, 30 samples a corner | 1.17 V to 1.23 V | 1.1947 V to 1.2052 V | 1.1942 V (ss_cold) to 1.2058 V | extracted core |
+| Offset sigma, 50 samples | 2 mV max (stretch 1.2 mV) | 0.997 mV | | extracted core |
+| Test-mode offset against the mismatch bench | 0.5 mV max | 0.20 mV | | extracted core |
+| VOUT at 1 mA, 30 samples a corner | 1.17 V to 1.23 V | 1.1947 V to 1.2062 V | 1.1942 V (ss_cold) to 1.2064 V (ff_hot) | extracted core |
 | Model yield of the accuracy window | 99.7% min | 100% | 100% | model |
-| Model against transistors, DC, 100 uA to 20 mA | 2 mV max | 0.0045 mV | 0.0047 mV (ff_hot, 20 mA) | model |
-| Phase margin, normal mode, 100 uA to 20 mA, ESR 0 and 0.3 ohm | 45 deg min | 69.7 deg | 65.9 deg (ff_cold, 100 uA, ESR 0) | extracted core |
-| Phase margin, offset test | 45 deg min | 82.2 deg | 79.9 deg (ss_cold, 20 mA, ESR 0) | extracted core |
-| Undershoot, 100 uA to 20 mA in 1 us | 60 mV max | 38.3 mV | 42.4 mV (ss_hot, ESR 0) | extracted core |
-| Dropout at 20 mA | 300 mV max | 138 mV | 181 mV (ss_cold) | extracted core |
-| Line regulation, 1.6 V to 1.98 V at 10 mA | 5 mV max | 0.20 mV | 0.26 mV (ff_hot) | extracted core |
-| Ground current at 100 uA | 50 uA max (tt only) | 28.0 uA | | extracted core |
+| Model against transistors, DC, 100 uA to 20 mA | 2 mV max | 0.0060 mV | 0.067 mV (ff_hot, 20 mA) | model |
+| Phase margin, normal mode, 100 uA to 20 mA, ESR 0 and 0.3 ohm | 45 deg min | 68.9 deg | 64.4 deg (ss_cold, 20 mA, ESR 0) | extracted core |
+| Phase margin, offset test, 100 uA, 1 mA and 20 mA, ESR 0 and 0.3 ohm | 45 deg min | 64.5 deg | 59.5 deg (ss_cold, 20 mA, ESR 0) | extracted core |
+| Undershoot, 100 uA to 20 mA in 1 us | 60 mV max | 39.9 mV | 44.1 mV (ss_hot, ESR 0) | extracted core |
+| Dropout at 20 mA | 300 mV max | 137 mV | 178 mV (ss_cold) | extracted core |
+| Line regulation, 1.6 V to 1.98 V at 10 mA | 5 mV max | 0.28 mV | 0.33 mV (ff_hot) | extracted core |
+| Ground current at 100 uA | 50 uA max (tt only) | 36.5 uA | | extracted core |
 | Whole circuit with controller, VOUT at 1 mA in each normal-mode window | 1.17 V to 1.23 V | 1.1994 V | 1.1989 V (ss_cold) | extracted core |
 | VOUT minus VREF in offset test, nominal circuit | 6 mV max | 0.13 mV | 0.39 mV (ss_cold) | extracted core |
-| Supply current in quiescent test (project row) | 50 uA max | 13.0 uA | 23.0 uA (ff_hot) | extracted core |
-| VOUT after a VIN ramp from 0 V and after a frame, trst_n open | 1.17 V to 1.23 V | 1.1971 V to 1.2000 V | 1.1965 V (ss_cold, 20 mA) | extracted core |
+| Supply current in quiescent test, 1 mA, read within 45 us of entry, VOUT above 1.15 V (project row) | 50 uA max | 20.2 uA | 32.9 uA (ff_hot) | extracted core |
+| VOUT after a VIN ramp from 0 V and after a frame, trst_n open | 1.17 V to 1.23 V | 1.1971 V to 1.1999 V | 1.1965 V (ss_cold, 20 mA) | extracted core |
 | Bias current after a slow VIN ramp | 0.5 uA min | 2.01 uA | 1.37 uA (ss_cold) | extracted core |
-| Output noise, 10 Hz to 100 kHz (stretch) | 60 uVrms max | 40.9 uVrms | 45.2 uVrms (ss_hot) | extracted core |
+| Output noise, 10 Hz to 100 kHz (stretch) | 60 uVrms max | 41.5 uVrms | 46.0 uVrms (ss_hot) | extracted core |
 | Controller bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
 | Controller setup slack, slow and fast | 0 ns min | | 45.84 ns (slow) | routed, ORFS |
 | Controller hold slack, slow and fast | 0 ns min | | 0.139 ns (fast) | routed, ORFS |
 | Controller routing violations | 0 | | 0 | routed, ORFS |
 
 The function bench also judges, by rows of the project's own, that TIE and
-OFF stay below 0.1 V wherever they must be low (0.44 mV at most), and the
+OFF stay below 0.1 V wherever they must be low (0.11 mV at most), and the
 start-up bench judges the same after each VIN ramp and through a frame that
 the open trst_n must keep out.
 
 In normal mode Vismil keeps at least 45 degrees of phase margin from about
 17 uA of external load upward (17 uA at tt, 16 uA at fs, 85 C and 1.6 V with
-passives high, and 13 uA on ff_cold, `make loop-sweep`, doc/loop_sweep.md),
-so the specified 100 uA minimum load leaves ample margin. With the divider's
-10 uA alone the margin falls to 30 degrees at tt. In offset test a bleed of
-about 50 uA loads VOUT, and the margin with no external load is at least 68
-degrees.
+passives high, and 13 uA on ff_cold, `make loop-sweep` at commit 98c7f81,
+doc/loop_sweep.md), so the specified 100 uA minimum load leaves ample
+margin. With the divider's 10 uA alone the margin falls to 30 degrees at tt.
+In offset test a bleed of about 50 uA loads VOUT, and the margin with no
+external load is at least 68 degrees.
 
 ### Protection and power-up
 
@@ -237,12 +239,15 @@ extracted core, from the rows of signoff/crossings.toml in run D.
 
 ### Curves
 
-doc/datasheet.rst shows the datasheet's curves, all from `make plots` at
-commit da1788d (run P): the load step both ways, phase margin against load,
-VOUT through dropout, supply rejection, output noise, start-up, the C-V
-curve of Cc, and VOUT over the mismatch samples with the model's
-distribution. The load step at tt with ESR 0 undershoots by 38.3 mV on the
-extracted core and 38.6 mV on the schematic, and recovers without ringing.
+doc/datasheet.rst shows the datasheet's curves, from `make plots` at commit
+da1788d (run P): the load step both ways, VOUT through dropout, supply
+rejection, output noise, start-up, the C-V curve of Cc, and VOUT over the
+mismatch samples with the model's distribution. Phase margin against load
+comes from run W, the phase-margin step of `make plots` at commit 98c7f81,
+and the overload, foldback and constant-current start-up curves from the
+later runs that the datasheet's Protection section names. In run P the load
+step at tt with ESR 0 undershoots by 38.3 mV on the extracted core and
+38.6 mV on the schematic, and recovers without ringing.
 
 ![Load step at tt](doc/load_step.png)
 
