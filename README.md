@@ -152,9 +152,7 @@ from peaking in every state, limiting included. The limit senses through
 ten fingers of the pass array (1:100) and copies the sensed current through
 a stack of ten diode units. These figures come from run S, the `.ci/run` of
 commit 3574258 on a clean clone (20 min 24 s on 8 cores), where every
-locked row holds (ground current at tt 36.5 uA, dropout 113.8 mV to
-178.3 mV, least normal-mode margin 64.4 degrees, least gain margin 29.5 dB
-in normal mode and 27.5 dB in offset test). The overload and foldback curves
+locked row holds. The overload and foldback curves
 in doc/datasheet.rst come from run T, the overload and foldback steps of
 `make plots` at commit db06e09 (same circuit).
 
